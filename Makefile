@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := macro/data_column.spice macro/hohvik.spice macro/hohvik_column.spice \
+             benches/macro.sp benches/energy.sp benches/column.sp
+
+.PHONY: all generate check-generated unit signoff test sweeps clean
+
+all: generate
+	signoff sim signoff/hohvik.toml macro --corner tt
+
+# ASSEMBLY NETLISTS AND DECKS
+generate:
+	$(PYTHON) -m hohvik.assembly macro
+	$(PYTHON) -m hohvik.benches benches
+
+# The committed netlists and decks must be what the generators write now.
+check-generated:
+	rm -rf build/generated && mkdir -p build/generated/macro build/generated/benches
+	$(PYTHON) -m hohvik.assembly build/generated/macro
+	$(PYTHON) -m hohvik.benches build/generated/benches
+	for f in $(GENERATED); do diff -q $$f build/generated/$$f || exit 1; done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: check-generated unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,120 @@
+.subckt timing_control RWEN ATD WE SEN LE_FAR DWL_FAR RD_EN WR_EN DWL_EN PRE_B WEN LE RST ACK VDD VSS
+
+* INPUT INVERSIONS
+XATDB atdb ATD VDD VSS tc_inv
+XWEB web WE VDD VSS tc_inv
+
+* WORDLINE ENABLES
+* The enables wait for the end of the transition pulse, so a skewed address settles first.
+XGOB gob RWEN atdb VDD VSS tc_nand2
+XDWLEN DWL_EN gob VDD VSS tc_inv
+XRDB rd_enb RWEN atdb web VDD VSS tc_nand3
+XRD RD_EN rd_enb VDD VSS tc_drive
+XWRB wr_enb RWEN atdb WE VDD VSS tc_nand3
+XWR WR_EN wr_enb VDD VSS tc_drive
+
+* PRECHARGE AND WRITE DRIVERS
+* Both are held until the far end of the dummy wordline has fallen, so no row is still open when they return.
+XBUSYB busyb RWEN DWL_FAR VDD VSS tc_nor2
+XBUSY busy busyb VDD VSS tc_inv
+XPREB PRE_B busyb VDD VSS tc_drive
+XWENB wenb WE busy VDD VSS tc_nand2
+XWEN WEN wenb VDD VSS tc_drive
+
+* LATCH ENABLE
+XLEB leb SEN RWEN web VDD VSS tc_nand3
+XLE LE leb VDD VSS tc_drive
+
+* REGISTER RESET
+* A read resets from LE at the far column, a write from SEN. The delay keeps LE open long enough for the far latch to capture at ss_cold.
+XWRDONE wr_doneb SEN WE VDD VSS tc_nand2
+XLEFARB le_farb LE_FAR VDD VSS tc_inv
+XRSTREQ rst_req wr_doneb le_farb VDD VSS tc_nand2
+XRD1 rst_d1 rst_req VDD VSS tc_slow
+XRD2 rst_d2 rst_d1 VDD VSS tc_slow
+XRD3 rst_d3 rst_d2 VDD VSS tc_slow
+XRD4 RST rst_d3 VDD VSS tc_inv
+
+* RECOVERY DELAY
+* SEN falls when the replica bitline passes its trip point on the way up, not when it is back at VDD.
+* The idle signal is delayed on its rising edge only, by long-channel stages that track the replica precharge.
+XQUIET quiet RWEN DWL_FAR SEN VDD VSS tc_nor3
+XQD1 quiet_d1 quiet VDD VSS tc_slow
+XQD2 quiet_d2 quiet_d1 VDD VSS tc_slow
+XQD3 quiet_d3 quiet_d2 VDD VSS tc_slow
+XQD4 quiet_d4 quiet_d3 VDD VSS tc_slow
+XIDLEB idleb quiet quiet_d4 VDD VSS tc_nand2
+XIDLE idle idleb VDD VSS tc_inv
+
+* ACK TOGGLE
+* Positive-edge flip-flop on idle with its inverted output fed back. Its power-up level is arbitrary.
+XCKB ckb idle VDD VSS tc_inv
+XTG1 ack_d master ckb idle VDD VSS tc_tgate
+XM1 masterb master VDD VSS tc_inv
+XM2 master_fb masterb VDD VSS tc_weak
+XTG2 master_fb master idle ckb VDD VSS tc_tgate
+XTG3 masterb slave idle ckb VDD VSS tc_tgate
+XS1 slaveb slave VDD VSS tc_inv
+XS2 slave_fb slaveb VDD VSS tc_weak
+XTG4 slave_fb slave ckb idle VDD VSS tc_tgate
+XFB ack_d slaveb VDD VSS tc_inv
+XACK ACK slave VDD VSS tc_drive
+.ends timing_control
+
+* GATES
+.subckt tc_inv Y A VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small logic, about 2 fF of load
+XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for a near-centred trip point
+.ends tc_inv
+
+.subckt tc_drive Y A VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ 16 columns plus 15 fF of wire in about 0.1 ns at ss_cold
+XP Y A VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ rise matched to fall
+.ends tc_drive
+
+.subckt tc_slow Y A VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel sets the stage delay, no capacitor
+XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ same length, centred trip point
+.ends tc_slow
+
+.subckt tc_weak Y A VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.5u $ feedback keeper, loses to a transmission gate
+XP Y A VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ feedback keeper
+.ends tc_weak
+
+.subckt tc_tgate A B EN ENB VDD VSS
+XN A EN B VSS sg13_lv_nmos w=0.3u l=0.13u $ passes a low
+XP A ENB B VDD sg13_lv_pmos w=0.6u l=0.13u $ passes a high
+.ends tc_tgate
+
+.subckt tc_nand2 Y A B VDD VSS
+XNA Y A n1 VSS sg13_lv_nmos w=0.6u l=0.13u $ two in series, doubled
+XNB n1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ two in series, doubled
+XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ one PMOS of a pair
+XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ one PMOS of a pair
+.ends tc_nand2
+
+.subckt tc_nand3 Y A B C VDD VSS
+XNA Y A n1 VSS sg13_lv_nmos w=0.9u l=0.13u $ three in series, tripled
+XNB n1 B n2 VSS sg13_lv_nmos w=0.9u l=0.13u $ three in series, tripled
+XNC n2 C VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ three in series, tripled
+XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ one PMOS of three
+XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ one PMOS of three
+XPC Y C VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ one PMOS of three
+.ends tc_nand3
+
+.subckt tc_nor2 Y A B VDD VSS
+XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of a pair
+XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of a pair
+XPA Y A p1 VDD sg13_lv_pmos w=1.2u l=0.13u $ two in series, doubled
+XPB p1 B VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ two in series, doubled
+.ends tc_nor2
+
+.subckt tc_nor3 Y A B C VDD VSS
+XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of three
+XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of three
+XNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of three
+XPA Y A p1 VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series, only drives the delay chain
+XPB p1 B p2 VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series
+XPC p2 C VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series
+.ends tc_nor3
