@@ -152,7 +152,7 @@ Xdut a0 a1 a2 a3 {' '.join(data_pins)} {' '.join(q_pins)} re we tmargin ack vdd_
 set num_threads=1
 {save_lines}
 save i(vmacro)
-tran 20p $&tstop
+tran 500p $&tstop
 meas tran istandby avg i(vmacro) from=$&tidle to=$&tstop
 let standby_ua = -istandby*1e6
 print standby_ua
@@ -212,7 +212,7 @@ Xdut a0 a1 a2 a3 {' '.join(data_pins)} {' '.join(q_pins)} re we tmargin ack vdd_
 .control
 set num_threads=1
 save i(vmacro) v(q0) v(ack)
-tran 20p $&tend
+tran 500p $&tend
 meas tran charge integ i(vmacro) from=$&tstart to=$&tend
 let energy_pj = -charge*$&supply/$&accesses*1e12
 print energy_pj
@@ -287,7 +287,7 @@ Sforce rbl_force rbl src_force_enable 0 force_switch
 .control
 set num_threads=1
 save v(rbl) v(xdut.sen_far) v(xdut.xcol15.xsense.so) v(q) v(ack)
-tran 20p $&tstop
+tran 500p $&tstop
 meas tran tsen_low when v(xdut.sen_far)=$&half rise=1 from=$&tlow
 meas tran tsen_high when v(xdut.sen_far)=$&half rise=1 from=$&thigh
 meas tran bitline_low find v(rbl) at=$&tsen_low

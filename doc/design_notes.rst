@@ -1,0 +1,32 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that was built.
+
+Simulation cost of a transistor bench
+-------------------------------------
+
+The first column testbench run took 9.5 CPU-minutes for one mismatch sample at tt, which
+would have put the 150 column runs of one sign-off at 24 CPU-hours.
+
+- Cause: on this machine the kit's PSP model costs about 10 us per device per Newton
+  iteration (a chain of 500 sg13_lv inverters, 4,496 iterations in 22.4 s of load time),
+  not the 1.5 us that the plan assumed. The deck also asked for a 20 ps step, which capped
+  the time step at 20 ps through every idle stretch, and the global ``reltol=1e-4`` tripled
+  the iteration count again.
+- Fix: the transistor benches ask for a 500 ps step and keep ngspice's default ``reltol``
+  with gear integration. On the first 60 ns of the same run this cut the iterations from
+  10,722 to 3,169. The two short bitcell benches keep ``reltol=1e-4`` in their own decks,
+  because they resolve a few mV on slow ramps and cost about a CPU-second each.
+
+NMOS drive against channel length
+---------------------------------
+
+A longer access device looked like an obvious slip to plant in the bitcell, but it made the
+cell easier to write, not harder.
+
+- Cause: the kit's sg13_lv_nmos gets stronger as it gets longer up to about 0.2 um (reverse
+  short-channel effect). At sf_cold a 0.4 um device gives 44.6 uA at l=0.13u and 54.2 uA at
+  l=0.2u, and leaks three times more.
+- Fix: the read stack and the write access device stay at l=0.13u for leakage, and the planted
+  bitcell fault is a pull-up PMOS drawn ten times too wide instead.
