@@ -64,8 +64,8 @@ XCRATIO rbl VSS cap_cmim w=7u l=7u $ sets the discharge ratio against a data bit
 XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=4u l=0.13u $ recharges the replica load within the data precharge time
 
 * SENSING INVERTER AND SEN BUFFER
-XSN so rbl VSS VSS sg13_lv_nmos w=0.5u l=0.26u $ copy of the data sensing inverter, same trip point and spread
-XSP so rbl VDD VDD sg13_lv_pmos w=2u l=0.26u $ copy of the data sensing inverter
+XSN so rbl VSS VSS sg13_lv_nmos w=0.15u l=0.8u $ copy of the data sensing inverter, same trip point and spread
+XSP so rbl VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ copy of the data sensing inverter
 XBN1 senb so VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small load on the sensing node
 XBP1 senb so VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small load on the sensing node
 XBN2 SEN senb VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drives the timing control, about 10 fF

@@ -284,6 +284,14 @@ Vforce rbl_force 0 PWL(0 0 15n {{vdd}} {{tramp}} {{vdd}} {{tramp+40n}} 0)
 Sforce rbl_force rbl src_force_enable 0 force_switch
 .model force_switch sw vt={{vdd/2}} vh=0 ron=1 roff=1e12
 
+* TIME GRID
+* Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 15 ps through both
+* measured reads, so the bitline at the SEN edge is not read off a coarse step.
+Vgrid_low grid_low 0 PULSE(0 1m {{tlow}} 15p 15p 15p 60p {{floor(cyc/120p)}})
+Vgrid_high grid_high 0 PULSE(0 1m {{thigh}} 15p 15p 15p 60p {{floor(cyc/120p)}})
+Rgrid_low grid_low 0 1k
+Rgrid_high grid_high 0 1k
+
 .control
 set num_threads=1
 save v(rbl) v(xdut.sen_far) v(xdut.xcol15.xsense.so) v(q) v(ack)

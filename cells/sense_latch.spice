@@ -1,0 +1,28 @@
+.subckt sense_latch RBL LE Q VDD VSS
+
+* SENSING INVERTER
+XSP SO RBL VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ strong pull-up lifts the trip point to 0.57 VDD at tt
+XSN SO RBL VSS VSS sg13_lv_nmos w=0.15u l=0.8u $ long and narrow, weak pull-down with gate area for matching
+
+* SENSE BUFFER
+XPB SO_B SO VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ keeps the weak sense pull-down off the latch node
+XNB SO_B SO VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ keeps the weak sense pull-down off the latch node
+
+* ENABLE COMPLEMENT
+XPE LE_B LE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one small load on the shared enable
+XNE LE_B LE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ one small load on the shared enable
+
+* LATCH
+XNT HOLD LE SO_B VSS sg13_lv_nmos w=0.4u l=0.13u $ transmission gate, open while LE is high
+XPT HOLD LE_B SO_B VDD sg13_lv_pmos w=0.4u l=0.13u $ transmission gate, passes a full high level
+XPI HOLD_B HOLD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ drives the keeper only
+XNI HOLD_B HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ drives the keeper only
+XPF1 FEED_P HOLD_B VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ keeper only holds state, long channel for leakage
+XPF2 HOLD LE FEED_P VDD sg13_lv_pmos w=0.15u l=0.13u $ keeper is cut while transparent, no contention
+XNF2 HOLD LE_B FEED_N VSS sg13_lv_nmos w=0.15u l=0.13u $ keeper is cut while transparent, no contention
+XNF1 FEED_N HOLD_B VSS VSS sg13_lv_nmos w=0.15u l=0.5u $ keeper only holds state, long channel for leakage
+
+* OUTPUT STAGE
+XPO Q HOLD VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ a buf_1 input plus 5 fF
+XNO Q HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ a buf_1 input plus 5 fF
+.ends

@@ -1,0 +1,92 @@
+.subckt transition_detector_bit A READ CHANGE_N VDD VSS
+
+* DELAY CHAIN
+XP1 D1 A VDD VDD sg13_lv_pmos w=0.3u l=0.24u $ longer channel widens the change pulse at ff_hot
+XN1 D1 A VSS VSS sg13_lv_nmos w=0.15u l=0.24u $ minimum
+XP2 D2 D1 VDD VDD sg13_lv_pmos w=0.3u l=0.24u $ same as first stage
+XN2 D2 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.24u $ minimum
+XP3 D3 D2 VDD VDD sg13_lv_pmos w=0.3u l=0.24u $ same as first stage
+XN3 D3 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.24u $ minimum
+XP4 D4 D3 VDD VDD sg13_lv_pmos w=0.3u l=0.24u $ same as first stage
+XN4 D4 D3 VSS VSS sg13_lv_nmos w=0.15u l=0.24u $ minimum
+
+* CHANGE GATE
+* A with D3 catches a rising edge and D1 with D4 a falling one. Each pair
+* overlaps for three stage delays, so both edges give the same width.
+XN5 CHANGE_N A rise VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
+XN6 rise D3 enable VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
+XN7 CHANGE_N D1 fall VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
+XN8 fall D4 enable VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
+XN9 enable READ VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ shared by both pairs
+XP5 pull A VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ only restores the idle level
+XP6 pull D3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ only restores the idle level
+XP7 CHANGE_N D1 pull VDD sg13_lv_pmos w=0.3u l=0.13u $ only restores the idle level
+XP8 CHANGE_N D4 pull VDD sg13_lv_pmos w=0.3u l=0.13u $ only restores the idle level
+XP9 CHANGE_N READ VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ holds the output idle outside reads
+.ends transition_detector_bit
+
+.subckt transition_detector A0 A1 A2 A3 RE WE ATD VDD VSS
+
+* ADDRESS BITS
+X0 A0 read change0_n VDD VSS transition_detector_bit
+X1 A1 read change1_n VDD VSS transition_detector_bit
+X2 A2 read change2_n VDD VSS transition_detector_bit
+X3 A3 read change3_n VDD VSS transition_detector_bit
+
+* READ ENABLE RISING EDGE
+XP1 re1 RE VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ longer than the address chain, which carries more load
+XN1 re1 RE VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ minimum
+XP2 re2 re1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ longer than the address chain, which carries more load
+XN2 re2 re1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ minimum
+XP3 re3 re2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ longer than the address chain, which carries more load
+XN3 re3 re2 VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ minimum
+XP4 re_edge_n RE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND
+XP5 re_edge_n re3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND
+XP22 re_edge_n we1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND
+XN4 re_edge_n RE e1 VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
+XN5 e1 re3 e4 VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
+XN16 e4 we1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
+
+* WRITE ENABLE RISING EDGE
+XP6 we1 WE VDD VDD sg13_lv_pmos w=0.3u l=0.28u $ longer than the address chain, which carries more load
+XN6 we1 WE VSS VSS sg13_lv_nmos w=0.15u l=0.28u $ minimum
+XP7 we2 we1 VDD VDD sg13_lv_pmos w=0.3u l=0.28u $ longer than the address chain, which carries more load
+XN7 we2 we1 VSS VSS sg13_lv_nmos w=0.15u l=0.28u $ minimum
+XP8 we3 we2 VDD VDD sg13_lv_pmos w=0.3u l=0.28u $ longer than the address chain, which carries more load
+XN8 we3 we2 VSS VSS sg13_lv_nmos w=0.15u l=0.28u $ minimum
+XP9 we_edge_n WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND
+XP10 we_edge_n we3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND
+XN9 we_edge_n WE e2 VSS sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+XN10 e2 we3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+
+* READ ENABLE
+* we1 is the inverted write enable, so a high WE blocks every read start.
+XP11 read_n RE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND, static level
+XP12 read_n we1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND, static level
+XN11 read_n RE e3 VSS sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+XN12 e3 we1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ two-high stack
+XP13 read read_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ static level
+XN17 read read_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum
+
+* START
+* Every start pulls hold up directly, which merges starts that overlap.
+XP14 hold change0_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within the shortest change pulse
+XP15 hold change1_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within the shortest change pulse
+XP16 hold change2_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within the shortest change pulse
+XP17 hold change3_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within the shortest change pulse
+XP18 hold re_edge_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within the shortest change pulse
+XP19 hold we_edge_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within the shortest change pulse
+
+* PULSE STRETCHER
+* hold discharges through a long device that is always on. It fights the
+* start devices only while a start is active and draws nothing when idle.
+* A start during the discharge recharges hold, so the pulse ends one width
+* after the last start.
+XN13 hold VDD VSS VSS sg13_lv_nmos w=0.15u l=3.4u $ sets the pulse width, over 1 ns at the cold corners
+XN14 hold_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small inverter, the slow input ramp costs little
+XP20 hold_n hold VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds hold_n high while the supply ramps
+
+* OUTPUT
+XP21 ATD hold_n VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ 10 fF plus the register input
+XN15 ATD hold_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ as wide as the PMOS, holds ATD low while the supply ramps
+.ends transition_detector
