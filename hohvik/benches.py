@@ -229,30 +229,28 @@ def column_deck():
     force = Waveform("force_enable")
 
     # SET EVERY CELL TO DISCHARGE
-    for row in range(ROWS):
-        start = f"t0+{row}*cyc"
-        set_address(address, start, row)
+    # Row 1 carries the other 15 cells of the column, so one write sets them all.
+    for index, address_word in enumerate((1, 0)):
+        start = f"t0+{index}*cyc"
+        set_address(address, start, address_word)
         data.set(start, 1)
         write_enable.set(f"{start}+tsetup", 1)
         write_enable.set(f"{start}+tsetup+cyc/2", 0)
 
     # READ ROW 0, A DISCHARGING BITLINE
-    low = f"t0+{ROWS}*cyc"
-    set_address(address, low, 0)
+    low = "t0+2*cyc"
     read_enable.set(f"{low}+tsetup", 1)
     read_enable.set(f"{low}+tsetup+cyc/2", 0)
 
     # WRITE ROW 0 HIGH AND READ IT AGAINST 15 DISCHARGING NEIGHBOURS
-    rewrite = f"t0+{ROWS + 1}*cyc"
-    data.set(rewrite, 0)
-    write_enable.set(f"{rewrite}+tsetup", 1)
-    write_enable.set(f"{rewrite}+tsetup+cyc/2", 0)
-    high = f"t0+{ROWS + 2}*cyc"
-    read_enable.set(f"{high}+tsetup", 1)
-    read_enable.set(f"{high}+tsetup+cyc/2", 0)
+    data.set("t0+3*cyc", 0)
+    write_enable.set("t0+3*cyc+tsetup", 1)
+    write_enable.set("t0+3*cyc+tsetup+cyc/2", 0)
+    read_enable.set("t0+4*cyc+tsetup", 1)
+    read_enable.set("t0+4*cyc+tsetup+cyc/2", 0)
 
     # TRIP POINT OF THE SAME SENSING INVERTER
-    ramp = f"t0+{ROWS + 3}*cyc+10n"
+    ramp = "t0+5*cyc+10n"
     force.set(ramp, 1)
 
     pins = [w.name for w in address] + ["re", "we", "d", "tmargin"]
@@ -261,8 +259,8 @@ def column_deck():
 {HEADER}
 .include ../macro/hohvik_column.spice
 
-{COMMON_PARAMS}.param tlow={{t0+{ROWS}*cyc}}
-.param thigh={{t0+{ROWS + 2}*cyc}}
+{COMMON_PARAMS}.param tlow={{t0+2*cyc}}
+.param thigh={{t0+4*cyc}}
 .param tramp={{{ramp}+2n}}
 .param tstop={{tramp+42n}}
 .csparam tlow={{tlow}}
@@ -294,13 +292,13 @@ Rgrid_high grid_high 0 1k
 
 .control
 set num_threads=1
-save v(rbl) v(xdut.sen_far) v(xdut.xcol15.xsense.so) v(q) v(ack)
+save v(rbl) v(xdut.sen) v(xdut.xcol.xsense.so) v(q) v(ack)
 tran 500p $&tstop
-meas tran tsen_low when v(xdut.sen_far)=$&half rise=1 from=$&tlow
-meas tran tsen_high when v(xdut.sen_far)=$&half rise=1 from=$&thigh
+meas tran tsen_low when v(xdut.sen)=$&half rise=1 from=$&tlow
+meas tran tsen_high when v(xdut.sen)=$&half rise=1 from=$&thigh
 meas tran bitline_low find v(rbl) at=$&tsen_low
 meas tran bitline_high find v(rbl) at=$&tsen_high
-meas tran ttrip when v(xdut.xcol15.xsense.so)=v(rbl) from=$&tramp
+meas tran ttrip when v(xdut.xcol.xsense.so)=v(rbl) from=$&tramp
 meas tran trip find v(rbl) at=$&ttrip
 let trip_mv = trip*1000
 let low_margin_mv = (trip-bitline_low)*1000
