@@ -30,3 +30,30 @@ cell easier to write, not harder.
   l=0.2u, and leaks three times more.
 - Fix: the read stack and the write access device stay at l=0.13u for leakage, and the planted
   bitcell fault is a pull-up PMOS drawn ten times too wide instead.
+
+Time step collapse during the supply ramp
+-----------------------------------------
+
+The first macro run stopped at 11 ns, in the middle of the supply ramp, with "timestep too
+small" on an internal node of a kit input buffer.
+
+- Cause: with gear integration and the default ``reltol``, nodes that float while the supply
+  is still below threshold can swing faster than the step control can follow. A shunt
+  resistance (``rshunt=1e12``) did not help.
+- Fix: ``cshunt=1e-16`` puts 0.1 fF on every node, about a tenth of the smallest gate in the
+  design, and the supply now ramps over 40 ns instead of 10 ns. A column run at ss_cold that
+  still stopped at 14 ns with the first fix alone passes the ramp with both.
+
+Column testbench cost
+---------------------
+
+Even with the faster settings, one column run at ss_cold took about 6 CPU-minutes, so the 150
+runs of the two read-margin rows would have taken most of the CI budget on their own.
+
+- Cause: the testbench wrote all 16 rows one by one through the decoder and 16 wordline
+  drivers, 19 operations in all, and the cost of a run grows with the operations and the device
+  count, not with the simulated time.
+- Fix: the 15 other cells of the column share one row path (row 1), so one real write sets them
+  all, and the bench has two wordline drivers instead of 16. A run is now five operations and
+  the trip-point ramp. The wires that cross the array are lumped into one capacitance each,
+  which removed about 600 nodes from the macro. Their largest RC delay is about 2.5 ps.

@@ -19,13 +19,13 @@ CYCLE = "{vdd < 1.0 ? 14n : 8n}"
 COMMON_PARAMS = f""".param cyc={CYCLE}
 .param tedge=100p
 .param tsetup=0.5n
-.param t0=30n
+.param t0=60n
 """
 
 SUPPLIES = """* SUPPLIES
 * The macro and the kit drivers have separate sources, so the macro's own current is measured.
-Vmacro vdd_macro 0 PWL(0 0 5n 0 15n {vdd})
-Vio vdd_io 0 PWL(0 0 5n 0 15n {vdd})
+Vmacro vdd_macro 0 PWL(0 0 5n 0 45n {vdd})
+Vio vdd_io 0 PWL(0 0 5n 0 45n {vdd})
 """
 
 
@@ -283,10 +283,10 @@ Sforce rbl_force rbl src_force_enable 0 force_switch
 .model force_switch sw vt={{vdd/2}} vh=0 ron=1 roff=1e12
 
 * TIME GRID
-* Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 15 ps through both
+* Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 100 ps through both
 * measured reads, so the bitline at the SEN edge is not read off a coarse step.
-Vgrid_low grid_low 0 PULSE(0 1m {{tlow}} 15p 15p 15p 60p {{floor(cyc/120p)}})
-Vgrid_high grid_high 0 PULSE(0 1m {{thigh}} 15p 15p 15p 60p {{floor(cyc/120p)}})
+Vgrid_low grid_low 0 PULSE(0 1m {{tlow}} 100p 100p 100p 400p {{floor(cyc/800p)}})
+Vgrid_high grid_high 0 PULSE(0 1m {{thigh}} 100p 100p 100p 400p {{floor(cyc/800p)}})
 Rgrid_low grid_low 0 1k
 Rgrid_high grid_high 0 1k
 
