@@ -126,8 +126,8 @@ def macro_deck():
     tmargin = Waveform("tmargin")
     saved = (["v(vdd_macro)"] + [f"v({p})" for p in ["a0", "a1", "a2", "a3", "re", "we"]]
              + [f"v({p})" for p in data_pins] + [f"v({p})" for p in q_pins] + ["v(ack)"]
-             + [f"v(xdut.rwl{r}_{COLUMNS})" for r in range(ROWS)]
-             + [f"v(xdut.wwl{r}_{COLUMNS})" for r in range(ROWS)])
+             + [f"v(xdut.rwl{r})" for r in range(ROWS)]
+             + [f"v(xdut.wwl{r})" for r in range(ROWS)])
     save_lines = "\n".join("save " + " ".join(saved[i:i + 6]) for i in range(0, len(saved), 6))
 
     return f"""Hohvik macro testbench: write then read all 16 words

@@ -104,7 +104,7 @@ def check(waves):
     """Returns the figures of one macro run."""
     for name in ["time", "vdd_macro", "re", "we"] + [f"a{b}" for b in range(4)] \
             + [f"d{b}" for b in range(BITS)] + [f"q{b}" for b in range(BITS)] \
-            + [f"rwl{r}_{BITS}" for r in range(ROWS)] + [f"wwl{r}_{BITS}" for r in range(ROWS)]:
+            + [f"rwl{r}" for r in range(ROWS)] + [f"wwl{r}" for r in range(ROWS)]:
         if name not in waves:
             raise CheckError(f"the waveform has no {name}")
     time = waves["time"]
@@ -128,8 +128,8 @@ def check(waves):
         # WORDLINES: exactly the addressed row of the operation's kind
         own, other = ("rwl", "wwl") if kind == "read" else ("wwl", "rwl")
         for row in range(ROWS):
-            raised = float(np.max(waves[f"{own}{row}_{BITS}"][window])) > threshold
-            stray = float(np.max(waves[f"{other}{row}_{BITS}"][window])) > threshold
+            raised = float(np.max(waves[f"{own}{row}"][window])) > threshold
+            stray = float(np.max(waves[f"{other}{row}"][window])) > threshold
             wordline_errors += int(raised != (row == address)) + int(stray)
 
         if kind == "write":

@@ -46,14 +46,14 @@ def synthetic(read_delays_ns, *, stored=None, wrong_bit=None, alias_row=None):
         waves[f"q{b}"] = digital(time, changes, initial=1 - first)
 
     for row in range(16):
-        waves[f"rwl{row}_16"] = digital(time, [])
-        waves[f"wwl{row}_16"] = digital(time, [])
-    waves["wwl0_16"] = digital(time, [(11.5e-9, 1), (13e-9, 0)])
-    waves["wwl1_16"] = digital(time, [(21.5e-9, 1), (23e-9, 0)])
-    waves["rwl0_16"] = digital(time, [(31.5e-9, 1), (33e-9, 0)])
-    waves["rwl1_16"] = digital(time, [(41.5e-9, 1), (43e-9, 0)])
+        waves[f"rwl{row}"] = digital(time, [])
+        waves[f"wwl{row}"] = digital(time, [])
+    waves["wwl0"] = digital(time, [(11.5e-9, 1), (13e-9, 0)])
+    waves["wwl1"] = digital(time, [(21.5e-9, 1), (23e-9, 0)])
+    waves["rwl0"] = digital(time, [(31.5e-9, 1), (33e-9, 0)])
+    waves["rwl1"] = digital(time, [(41.5e-9, 1), (43e-9, 0)])
     if alias_row is not None:
-        waves[f"rwl{alias_row}_16"] = digital(time, [(41.5e-9, 1), (43e-9, 0)])
+        waves[f"rwl{alias_row}"] = digital(time, [(41.5e-9, 1), (43e-9, 0)])
     return waves, starts
 
 
