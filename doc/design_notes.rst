@@ -57,3 +57,22 @@ runs of the two read-margin rows would have taken most of the CI budget on their
   all, and the bench has two wordline drivers instead of 16. A run is now five operations and
   the trip-point ramp. The wires that cross the array are lumped into one capacitance each,
   which removed about 600 nodes from the macro. Their largest RC delay is about 2.5 ps.
+
+Enable register power-up under mismatch
+---------------------------------------
+
+The enable register comes up idle from 10 ns, 100 ns and 10 us supply ramps at all five corners
+on its nominal devices, because its idle side has the stronger pull-up. With the kit's mismatch
+models it does not: 50 registers with seed 1 came up idle in only 24 to 50 of 50 draws, worst at
+ss_cold. At ff_hot with a 10 ns ramp the transition detector also gave one pulse during the ramp.
+
+- Cause: the skew between the two sides of the latch is a few tens of mV in threshold, which is
+  within the mismatch of its small devices while the supply is still below threshold.
+- Fix as built: none in the register yet. A stronger skew with small MOS capacitors made every
+  cold sample idle, but failed the hot 10 us ramps and stopped the register setting on a 0.3 ns
+  pulse, so it was reverted. A register that comes up set starts one read, which ends by itself
+  through the replica and the reset path and toggles ACK once, so the macro reaches idle within
+  one cycle of the ramp. Every macro and column run starts from a supply ramp, so a register
+  that came up set must have cleared itself before the first operation for the run to pass.
+  Whether it came up set in a given run is not recorded. A power-on bias that survives mismatch
+  remains open, and is listed in signoff/pending.

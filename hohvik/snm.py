@@ -1,12 +1,12 @@
 import math
-import os
 import sys
 
 import numpy as np
 
+from hohvik.wavefile import input_path, read_table
+
 CURVE_FILE = "snm_curves.txt"
 MIN_LOBE = 1e-3  # volts, a thinner lobe is taken as the curves touching
-MIN_POINTS = 10
 
 
 class SnmError(ValueError):
@@ -15,31 +15,7 @@ class SnmError(ValueError):
 
 def read_curves(path):
     """Read the swept input and both outputs written by benches/snm.sp."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise SnmError(f"cannot read transfer curves: {error}") from error
-
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            # The only text line allowed is the vector names ahead of the data.
-            if not rows and number == 1:
-                continue
-            raise SnmError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
-            raise SnmError(f"{path}:{number}: expected three finite values, got {line.strip()!r}")
-        rows.append(values)
-
-    if len(rows) < MIN_POINTS:
-        raise SnmError(f"{path}: {len(rows)} points, at least {MIN_POINTS} are needed")
-    data = np.array(rows)
+    data = read_table(path, 3, SnmError)
     return data[:, 0], data[:, 1], data[:, 2]
 
 
@@ -110,12 +86,8 @@ def butterfly_snm(input_a, output_a, input_b, output_b, min_lobe=MIN_LOBE):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], CURVE_FILE)
-    else:
+    path = input_path(sys.argv[1:] if argv is None else argv, CURVE_FILE)
+    if path is None:
         print("snm: no curve file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 

@@ -1,11 +1,10 @@
-import math
-import os
 import sys
 
 import numpy as np
 
+from hohvik.wavefile import input_path, read_table
+
 SWEEP_FILE = "write_sweep.txt"
-MIN_POINTS = 10
 
 
 class WriteTripError(ValueError):
@@ -14,31 +13,7 @@ class WriteTripError(ValueError):
 
 def read_sweep(path):
     """Read time, WBL, Q and QB written by benches/write.sp."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise WriteTripError(f"cannot read write sweep: {error}") from error
-
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            # The only text line allowed is the vector names ahead of the data.
-            if not rows and number == 1:
-                continue
-            raise WriteTripError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != 4 or not all(math.isfinite(value) for value in values):
-            raise WriteTripError(f"{path}:{number}: expected four finite values, got {line.strip()!r}")
-        rows.append(values)
-
-    if len(rows) < MIN_POINTS:
-        raise WriteTripError(f"{path}: {len(rows)} points, at least {MIN_POINTS} are needed")
-    data = np.array(rows)
+    data = read_table(path, 4, WriteTripError)
     return data[:, 1], data[:, 2], data[:, 3]
 
 
@@ -75,12 +50,8 @@ def write_trip_voltage(bitline, q, qb):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], SWEEP_FILE)
-    else:
+    path = input_path(sys.argv[1:] if argv is None else argv, SWEEP_FILE)
+    if path is None:
         print("write_trip: no sweep file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 

@@ -129,7 +129,7 @@ def test_garbled_file_fails(capsys):
 def test_short_row_fails(tmp_path):
     path = tmp_path / "short.txt"
     path.write_text("".join(f"{0.01 * i} 0.9 0.9\n" for i in range(20)) + "0.2 0.9\n")
-    with pytest.raises(snm.SnmError, match="three finite values"):
+    with pytest.raises(snm.SnmError, match="expected 3 finite values"):
         snm.read_curves(path)
 
 

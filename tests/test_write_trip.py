@@ -107,7 +107,7 @@ def test_garbled_file_fails(capsys):
 def test_three_columns_fail(tmp_path):
     path = tmp_path / "three.txt"
     path.write_text("".join(f"{i}e-9 0.9 0.85\n" for i in range(20)))
-    with pytest.raises(write_trip.WriteTripError, match="four finite values"):
+    with pytest.raises(write_trip.WriteTripError, match="expected 4 finite values"):
         write_trip.read_sweep(path)
 
 
