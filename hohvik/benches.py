@@ -104,13 +104,13 @@ def macro_deck():
     write_enable = Waveform("we")
     writes = []
 
-    # WRITES: address and data at the cycle start, WE after the setup time, WE low at mid-cycle
+    # WRITES: address and data at the cycle start, WE after the setup time, WE low after ACK
     for row in range(ROWS):
         start = f"t0+{row}*cyc"
         set_address(address, start, row)
         writes.append((start, row))
         write_enable.set(f"{start}+tsetup", 1)
-        write_enable.set(f"{start}+tsetup+cyc/2", 0)
+        write_enable.set(f"{start}+tsetup+3*cyc/4", 0)
 
     # READS: the first on RE's rising edge, the others on address changes while RE is high
     first = f"t0+{ROWS}*cyc"
@@ -179,7 +179,7 @@ def energy_deck():
         set_address(address, write, word)
         writes.append((write, word))
         write_enable.set(f"{write}+tsetup", 1)
-        write_enable.set(f"{write}+tsetup+cyc/2", 0)
+        write_enable.set(f"{write}+tsetup+3*cyc/4", 0)
         read_enable.set(f"{read}+tsetup", 1)
         read_enable.set(f"{read}+tsetup+cyc/2", 0)
 
@@ -235,7 +235,7 @@ def column_deck():
         set_address(address, start, address_word)
         data.set(start, 1)
         write_enable.set(f"{start}+tsetup", 1)
-        write_enable.set(f"{start}+tsetup+cyc/2", 0)
+        write_enable.set(f"{start}+tsetup+3*cyc/4", 0)
 
     # READ ROW 0, A DISCHARGING BITLINE
     low = "t0+2*cyc"
@@ -245,7 +245,7 @@ def column_deck():
     # WRITE ROW 0 HIGH AND READ IT AGAINST 15 DISCHARGING NEIGHBOURS
     data.set("t0+3*cyc", 0)
     write_enable.set("t0+3*cyc+tsetup", 1)
-    write_enable.set("t0+3*cyc+tsetup+cyc/2", 0)
+    write_enable.set("t0+3*cyc+tsetup+3*cyc/4", 0)
     read_enable.set("t0+4*cyc+tsetup", 1)
     read_enable.set("t0+4*cyc+tsetup+cyc/2", 0)
 
