@@ -76,3 +76,20 @@ ss_cold. At ff_hot with a 10 ns ramp the transition detector also gave one pulse
   that came up set must have cleared itself before the first operation for the run to pass.
   Whether it came up set in a given run is not recorded. A power-on bias that survives mismatch
   remains open, and is listed in signoff/pending.
+
+Macro testbench over its time limit at ss_cold
+----------------------------------------------
+
+In the first whole sign-off run both ss_cold macro runs were stopped at the 60-minute limit of
+the macro testbench, so ss_cold has no function or access figure yet. The other corners
+finished: tt in about 22 minutes, ff_hot in 22, fs_hot in 26 and sf_cold in 30, with eight
+runs sharing the eight cores.
+
+- Cause: one macro iteration costs about 50 ms (3,400 PSP devices at about 15 us each with
+  eight runs on the machine), and a read or write at tt takes about 1,000 iterations. The
+  ss_cold runs need more than twice the iterations of sf_cold at the same supply. Where they
+  spend them was not recorded.
+- Fix: not built yet. The next steps are to profile one ss_cold run (iterations per operation
+  and rejected steps), then shorten it as the plan foresees: fewer saved nodes and a cycle time
+  of its own. The function and read_access rows stay in signoff/pending until ss_cold has its
+  figures.

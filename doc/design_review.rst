@@ -19,8 +19,10 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - Read margin at ss_cold over 30 samples. The bitline at SEN has 30 to 40 mV of sigma, so a
        50 mV allowance fails near 2.5 sigma.
      - serious
-     - Read stack 0.6 um wide (14 mV threshold sigma), four replica stacks averaged, replica
-       bitline capacitance set for about 280 mV below the trip point at SEN.
+     - Read stack 0.6 um wide (14 mV threshold sigma), four replica stacks averaged, and a
+       7 by 7 um MIM capacitor on the replica bitline. The first cut keeps the replica slow, so
+       a discharging data bitline is within about 40 mV of ground at the SEN edge and the low
+       margin is set by the trip point. The capacitance is not yet trimmed for access time.
      - read_margin_low and read_margin_high at five corners with 30 samples (column bench).
        The 300-sample run of ``make sweeps`` is not built yet.
    * - R2
