@@ -86,9 +86,10 @@ finished: tt in about 22 minutes, ff_hot in 22, fs_hot in 26 and sf_cold in 30, 
 runs sharing the eight cores.
 
 - Cause: one macro iteration costs about 50 ms (3,400 PSP devices at about 15 us each with
-  eight runs on the machine), and a read or write at tt takes about 1,000 iterations. The
-  ss_cold runs need more than twice the iterations of sf_cold at the same supply. Where they
-  spend them was not recorded.
+  several runs on the machine), and the first 70 ns of a tt run, the ramp and the first writes,
+  took 4,333 iterations at about six per accepted time point. The ss_cold runs took more than
+  twice as long as sf_cold at the same supply. Where they spend their iterations was not
+  recorded.
 - Fix: not built yet. The next steps are to profile one ss_cold run (iterations per operation
   and rejected steps), then shorten it as the plan foresees: fewer saved nodes and a cycle time
   of its own. The function and read_access rows stay in signoff/pending until ss_cold has its
