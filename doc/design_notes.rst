@@ -94,3 +94,18 @@ runs sharing the eight cores.
   and rejected steps), then shorten it as the plan foresees: fewer saved nodes and a cycle time
   of its own. The function and read_access rows stay in signoff/pending until ss_cold has its
   figures.
+
+Time step collapse in rare mismatch draws
+-----------------------------------------
+
+In the first whole sign-off run four of 430 short runs stopped with "timestep too small": two
+ss_cold and one sf_cold column runs, on a kit input buffer's output while a write started, and
+one fs_hot write-margin run, on the wordline node at the moment the cell flipped.
+
+- Cause: a fast regenerative flip kicks a node through its gate capacitance, and Newton did not
+  converge at the default ``abstol`` of 1 pA and ``vntol`` of 1 uV before the step shrank to
+  nothing. Limiting the integration order to two made it worse (every run failed), and a 1 fF
+  shunt on every node also cured it but loads the smallest gates by more than half.
+- Fix: ``abstol=1e-10`` and ``vntol=1e-5`` in the spice options. All four failing runs pass with
+  it. The worst hold SNM and write margin of each corner moved by less than 1 mV, except at
+  fs_hot, where the write-margin run that had failed now gives the worst sample (375.0 mV).

@@ -18,7 +18,30 @@ A[3:0] --------> row_decoder -> DEC[15:0] ----------------------------------|
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), worst over the corners and samples
+that ran. Run A is the `signoff run signoff/hohvik.toml` of `make test` on 2026-12-21, with the
+spice options `method=gear cshunt=1e-16`. Run B is `signoff sim` of the snm, write, column and
+macro (tt) testbenches on the same day after `abstol=1e-10 vntol=1e-5` were added to those
+options, which removed the four time-step failures of run A (see doc/design_notes.rst).
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt, both patterns | A | met |
+| function | 0 bits | 0 bits at tt, ff_hot, sf_cold, fs_hot | ss_cold has no figure (60-minute limit) | A | pending |
+| read_access | 8 ns | 4.48 ns | sf_cold | A | pending (ss_cold, replica not extracted) |
+| read_margin_low | 150 mV | RESULT_LOW | CORNER_LOW | B | STATUS_LOW |
+| read_margin_high | 150 mV | RESULT_HIGH | CORNER_HIGH | B | STATUS_HIGH |
+| hold_snm | 150 mV | 297.2 mV | ff_hot, 50 samples | B | met |
+| write_margin | 100 mV | 208.7 mV | sf_cold, 50 samples | B | met |
+| standby_leakage | 0.5 uA | 0.062 uA | tt, 1.2 V, 27 C | A | met |
+| access_energy | 2.5 pJ | 1.63 pJ | tt, 1.2 V, 27 C | A | met |
+| standby_leakage_hot (stretch) | 15 uA | 7.55 uA | ff_hot | A | met |
+| read_access_typical_0v9 (stretch) | 5 ns | 4.39 ns | tt, 0.9 V | A | met |
+| model_agreement, bist rows | | no bench yet | | | pending |
+
+CPU time of one run in run A (one ngspice thread each, eight at a time): macro 21 to 24 minutes at
+tt, ff_hot, fs_hot and sf_cold, over 60 minutes at ss_cold (stopped), energy 10 minutes, column
+59 s on average (148 CPU-minutes for 150 runs), snm 0.7 s and write 0.9 s.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet, and the parts
 of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
