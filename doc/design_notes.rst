@@ -106,6 +106,12 @@ one fs_hot write-margin run, on the wordline node at the moment the cell flipped
   converge at the default ``abstol`` of 1 pA and ``vntol`` of 1 uV before the step shrank to
   nothing. Limiting the integration order to two made it worse (every run failed), and a 1 fF
   shunt on every node also cured it but loads the smallest gates by more than half.
-- Fix: ``abstol=1e-10`` and ``vntol=1e-5`` in the spice options. All four failing runs pass with
-  it. The worst hold SNM and write margin of each corner moved by less than 1 mV, except at
+- Fix attempted: ``abstol=1e-10`` and ``vntol=1e-5`` in the spice options. All four failing runs
+  pass with it. The worst hold SNM and write margin of each corner moved by less than 1 mV, except at
   fs_hot, where the write-margin run that had failed now gives the worst sample (375.0 mV).
+- Still open: with the new tolerances three other column runs (ss_cold samples 24 and one more,
+  sf_cold sample 27) stop in the same way, on the address pin's kit buffer while the supply
+  ramps. The collapse moves between draws rather than going away, so the supply ramp itself is
+  the next thing to change (a ramp with rounded corners, or a driver supply that is up before the
+  macro's). read_margin_low and read_margin_high stay in signoff/pending until every run
+  finishes.

@@ -22,15 +22,17 @@ All figures are from the schematic (no block is drawn yet), worst over the corne
 that ran. Run A is the `signoff run signoff/hohvik.toml` of `make test` on 2026-12-21, with the
 spice options `method=gear cshunt=1e-16`. Run B is `signoff sim` of the snm, write, column and
 macro (tt) testbenches on the same day after `abstol=1e-10 vntol=1e-5` were added to those
-options, which removed the four time-step failures of run A (see doc/design_notes.rst).
+options. These removed the four time-step failures of run A, but three other column runs then
+stopped in the supply ramp (see doc/design_notes.rst). The macro at tt in run B gave 0 bits,
+2.31 ns and 0.062 uA, the energy run 1.63 pJ.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | function_typical | 0 bits | 0 bits | tt, both patterns | A | met |
 | function | 0 bits | 0 bits at tt, ff_hot, sf_cold, fs_hot | ss_cold has no figure (60-minute limit) | A | pending |
 | read_access | 8 ns | 4.48 ns | sf_cold | A | pending (ss_cold, replica not extracted) |
-| read_margin_low | 150 mV | RESULT_LOW | CORNER_LOW | B | STATUS_LOW |
-| read_margin_high | 150 mV | RESULT_HIGH | CORNER_HIGH | B | STATUS_HIGH |
+| read_margin_low | 150 mV | 363.2 mV | ss_cold, 147 of 150 runs | B | pending (3 runs stop in the ramp) |
+| read_margin_high | 150 mV | 480.9 mV | fs_hot, 147 of 150 runs | B | pending (3 runs stop in the ramp) |
 | hold_snm | 150 mV | 297.2 mV | ff_hot, 50 samples | B | met |
 | write_margin | 100 mV | 208.7 mV | sf_cold, 50 samples | B | met |
 | standby_leakage | 0.5 uA | 0.062 uA | tt, 1.2 V, 27 C | A | met |
