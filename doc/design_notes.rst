@@ -109,7 +109,7 @@ one fs_hot write-margin run, on the wordline node at the moment the cell flipped
 - Fix attempted: ``abstol=1e-10`` and ``vntol=1e-5`` in the spice options. All four failing runs
   pass with it. The worst hold SNM and write margin of each corner moved by less than 1 mV, except at
   fs_hot, where the write-margin run that had failed now gives the worst sample (375.0 mV).
-- Still open: with the new tolerances three other column runs (ss_cold samples 24 and one more,
+- Still open: with the new tolerances three other column runs (ss_cold samples 24 and 26,
   sf_cold sample 27) stop in the same way, on the address pin's kit buffer while the supply
   ramps. The collapse moves between draws rather than going away, so the supply ramp itself is
   the next thing to change (a ramp with rounded corners, or a driver supply that is up before the
