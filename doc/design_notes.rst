@@ -111,7 +111,8 @@ one fs_hot write-margin run, on the wordline node at the moment the cell flipped
   fs_hot, where the write-margin run that had failed now gives the worst sample (375.0 mV).
 - Still open: with the new tolerances three other column runs (ss_cold samples 24 and 26,
   sf_cold sample 27) stop in the same way, on the address pin's kit buffer while the supply
-  ramps. The collapse moves between draws rather than going away, so the supply ramp itself is
-  the next thing to change (a ramp with rounded corners, or a driver supply that is up before the
-  macro's). read_margin_low and read_margin_high stay in signoff/pending until every run
-  finishes.
+  ramps. The collapse moves between draws rather than going away. Powering the kit drivers before
+  the macro's ramp did not cure it either (tt sample 4 then stopped at 29 ns on the same node),
+  so that change was not kept. The next step is to find which device of the input stage the
+  Newton iteration fails on. read_margin_low and read_margin_high stay in signoff/pending until
+  every run finishes.
