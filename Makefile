@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := macro/data_column.spice macro/hohvik.spice macro/hohvik_column.spice \
              benches/macro.sp benches/energy.sp benches/column.sp
 
-.PHONY: all generate check-generated unit signoff test sweeps clean
+.PHONY: all generate check-generated unit pending signoff test clean
 
 all: generate
 	signoff sim signoff/hohvik.toml macro --corner tt
@@ -26,9 +26,11 @@ unit:
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: check-generated unit signoff
+pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+test: check-generated unit pending signoff
 
 clean:
 	rm -rf build spec
