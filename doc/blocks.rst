@@ -23,7 +23,8 @@ The leaf blocks follow the plan's block table. These ports and structures differ
    * - row_decoder
      - Predecodes with NOR2 gates on true and complement address lines, then a NAND2 and an
        inverter per row.
-     - One stage fewer than NAND2 and inverter predecoders. A to DEC takes 0.78 ns at ss_cold,
+     - One stage fewer than NAND2 and inverter predecoders. A to DEC takes 0.78 ns at ss_cold
+       in a standalone decoder testbench (schematic, not kept in the repository),
        inside the 1.4 ns transition pulse there.
    * - replica_column
      - Four replica stacks, two TMARGIN stacks and ten off stacks on the replica bitline, a

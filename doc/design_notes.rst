@@ -6,11 +6,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 Simulation cost of a transistor bench
 -------------------------------------
 
-The first column testbench run took 9.5 CPU-minutes for one mismatch sample at tt, which
+The first column testbench run (``signoff sim`` of the column bench at tt, schematic) took
+9.5 CPU-minutes for one mismatch sample, which
 would have put the 150 column runs of one sign-off at 24 CPU-hours.
 
 - Cause: on this machine the kit's PSP model costs about 10 us per device per Newton
-  iteration (a chain of 500 sg13_lv inverters, 4,496 iterations in 22.4 s of load time),
+  iteration (a standalone ngspice deck of 500 sg13_lv inverters, not kept in the repository,
+  4,496 iterations in 22.4 s of load time),
   not the 1.5 us that the plan assumed. The deck also asked for a 20 ps step, which capped
   the time step at 20 ps through every idle stretch, and the global ``reltol=1e-4`` tripled
   the iteration count again.
@@ -26,7 +28,8 @@ A longer access device looked like an obvious slip to plant in the bitcell, but 
 cell easier to write, not harder.
 
 - Cause: the kit's sg13_lv_nmos gets stronger as it gets longer up to about 0.2 um (reverse
-  short-channel effect). At sf_cold a 0.4 um device gives 44.6 uA at l=0.13u and 54.2 uA at
+  short-channel effect). In a standalone device sweep (schematic, not kept in the repository), at
+  sf_cold a 0.4 um device gives 44.6 uA at l=0.13u and 54.2 uA at
   l=0.2u, and leaks three times more.
 - Fix: the read stack and the write access device stay at l=0.13u for leakage, and the planted
   bitcell fault is a pull-up PMOS drawn ten times too wide instead.
@@ -63,7 +66,8 @@ Enable register power-up under mismatch
 
 The enable register comes up idle from 10 ns, 100 ns and 10 us supply ramps at all five corners
 on its nominal devices, because its idle side has the stronger pull-up. With the kit's mismatch
-models it does not: 50 registers with seed 1 came up idle in only 24 to 50 of 50 draws, worst at
+models it does not: in a standalone power-up deck (schematic, not kept in the repository),
+50 registers with seed 1 came up idle in only 24 to 50 of 50 draws, worst at
 ss_cold. At ff_hot with a 10 ns ramp the transition detector also gave one pulse during the ramp.
 
 - Cause: the skew between the two sides of the latch is a few tens of mV in threshold, which is

@@ -21,7 +21,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - serious
      - Read stack 0.6 um wide (14 mV threshold sigma), four replica stacks averaged, and a
        7 by 7 um MIM capacitor on the replica bitline. The first cut keeps the replica slow, so
-       a discharging data bitline is within about 40 mV of ground at the SEN edge and the low
+       a discharging data bitline is within about 40 mV of ground at the SEN edge (column bench,
+       run B of the README, schematic) and the low
        margin is set by the trip point. The capacitance is not yet trimmed for access time.
      - read_margin_low and read_margin_high at five corners with 30 samples (column bench).
        The 300-sample run of ``make sweeps`` is not built yet.
