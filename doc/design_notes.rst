@@ -50,7 +50,8 @@ small" on an internal node of a kit input buffer.
 Column testbench cost
 ---------------------
 
-Even with the faster settings, one column run at ss_cold took about 6 CPU-minutes, so the 150
+Even with the faster settings, one column run at ss_cold (``signoff sim`` of the column bench, schematic)
+took about 6 CPU-minutes, so the 150
 runs of the two read-margin rows would have taken most of the CI budget on their own.
 
 - Cause: the testbench wrote all 16 rows one by one through the decoder and 16 wordline
@@ -91,7 +92,8 @@ runs sharing the eight cores.
 
 - Cause: one macro iteration costs about 50 ms (3,400 PSP devices at about 15 us each with
   several runs on the machine), and the first 70 ns of a tt run, the ramp and the first writes,
-  took 4,333 iterations at about six per accepted time point. The ss_cold runs took more than
+  took 4,333 iterations in a standalone rerun of the
+  tt deck with ngspice statistics on, at about six per accepted time point. The ss_cold runs took more than
   twice as long as sf_cold at the same supply. Where they spend their iterations was not
   recorded.
 - Fix: not built yet. The next steps are to profile one ss_cold run (iterations per operation
