@@ -87,14 +87,15 @@ Macro testbench over its time limit at ss_cold
 
 In the first whole sign-off run both ss_cold macro runs were stopped at the 60-minute limit of
 the macro testbench, so ss_cold has no function or access figure yet. The other corners
-finished: tt in about 22 minutes, ff_hot in 22, fs_hot in 26 and sf_cold in 30, with eight
-runs sharing the eight cores.
+finished: tt in 22 to 23 minutes, ff_hot in 21, fs_hot in 22 and sf_cold in 24 (wall time of
+each single-threaded run, from its run folder's file times), with eight runs sharing the eight
+cores.
 
 - Cause: one macro iteration costs about 50 ms (3,400 PSP devices at about 15 us each with
   several runs on the machine), and the first 70 ns of a tt run, the ramp and the first writes,
   took 4,333 iterations in a standalone rerun of the
   tt deck with ngspice statistics on, at about six per accepted time point. The ss_cold runs took more than
-  twice as long as sf_cold at the same supply. Where they spend their iterations was not
+  2.5 times as long as sf_cold at the same supply. Where they spend their iterations was not
   recorded.
 - Fix: not built yet. The next steps are to profile one ss_cold run (iterations per operation
   and rejected steps), then shorten it as the plan foresees: fewer saved nodes and a cycle time
