@@ -1,4 +1,4 @@
-.subckt timing_control RWEN ATD WE SEN LE_FAR DWL_FAR RD_EN WR_EN DWL_EN PRE_B WEN LE RST ACK VDD VSS
+.subckt timing_control RWEN ATD WE SEN LE_FAR DWL_FAR POR RD_EN WR_EN DWL_EN PRE_B WEN LE RST ACK VDD VSS
 
 * INPUT INVERSIONS
 XATDB atdb ATD VDD VSS tc_inv
@@ -27,13 +27,15 @@ XLE LE leb VDD VSS tc_drive
 
 * REGISTER RESET
 * A read resets from LE at the far column, a write from SEN. The delay keeps LE open long enough for the far latch to capture at ss_cold.
+* POR holds the register reset, and so the precharge on, until the supply is up.
 XWRDONE wr_doneb SEN WE VDD VSS tc_nand2
 XLEFARB le_farb LE_FAR VDD VSS tc_inv
 XRSTREQ rst_req wr_doneb le_farb VDD VSS tc_nand2
 XRD1 rst_d1 rst_req VDD VSS tc_slow
 XRD2 rst_d2 rst_d1 VDD VSS tc_slow
 XRD3 rst_d3 rst_d2 VDD VSS tc_slow
-XRD4 RST rst_d3 VDD VSS tc_inv
+XPORB por_b POR VDD VSS tc_inv
+XRD4 RST rst_d3 por_b VDD VSS tc_nand2
 
 * RECOVERY DELAY
 * SEN falls when the replica bitline passes its trip point on the way up, not when it is back at VDD.

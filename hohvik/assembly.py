@@ -60,7 +60,8 @@ def control(lines, absent_columns):
     lines += ["", "* CONTROL",
               "XDETECT A0 A1 A2 A3 RE WE atd VDD VSS transition_detector",
               "XREGISTER atd rst rwen VDD VSS enable_register",
-              "XTIMING rwen atd WE sen le dwl_far rd_en wr_en dwl_en pre_b wen le rst ACK VDD VSS timing_control",
+              "XPOWER por VDD VSS power_on",
+              "XTIMING rwen atd WE sen le dwl_far por rd_en wr_en dwl_en pre_b wen le rst ACK VDD VSS timing_control",
               "XDECODE A0 A1 A2 A3 " + " ".join(f"dec{r}" for r in range(ROWS)) + " VDD VSS row_decoder",
               "XREPLICA dwl_en pre_b TMARGIN sen dwl_far VDD VSS replica_column"]
 
