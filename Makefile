@@ -1,12 +1,18 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := macro/data_column.spice macro/hohvik.spice macro/hohvik_column.spice \
              benches/macro.sp benches/energy.sp benches/column.sp
 
-.PHONY: all generate check-generated unit pending signoff test clean
+.PHONY: all layout generate check-generated unit pending signoff test clean
 
-all: generate
+all: layout generate
 	signoff sim signoff/hohvik.toml macro --corner tt
+
+# DRAWN BLOCKS
+# The drawing takes under a second, so it is always redone.
+layout:
+	$(KLAYOUT_PYTHON) layout/replica_column.py build/gds/replica_column.gds
 
 # ASSEMBLY NETLISTS AND DECKS
 generate:
@@ -30,7 +36,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: check-generated unit pending signoff
+test: layout check-generated unit pending signoff
 
 clean:
 	rm -rf build spec
