@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := macro/data_column.spice macro/hohvik.spice macro/hohvik_column.spice \
              benches/macro.sp benches/energy.sp benches/column.sp
 
-.PHONY: all layout generate check-generated unit pending signoff test clean
+.PHONY: all layout picture generate check-generated unit pending signoff test clean
 
 all: layout generate
 	signoff sim signoff/hohvik.toml macro --corner tt
@@ -13,6 +13,9 @@ all: layout generate
 # The drawing takes under a second, so it is always redone.
 layout:
 	$(KLAYOUT_PYTHON) layout/replica_column.py build/gds/replica_column.gds
+
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/replica_column.gds doc/replica_column.png
 
 # ASSEMBLY NETLISTS AND DECKS
 generate:

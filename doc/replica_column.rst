@@ -1,0 +1,74 @@
+Replica column layout
+=====================
+
+.. image:: replica_column.png
+
+The replica column is drawn by ``layout/replica_column.py`` from the kit's PCells (library
+SG13_dev) with plain placement and straight wires. ``make layout`` writes
+build/gds/replica_column.gds, and ``make picture`` redraws the picture above from it with
+``layout/picture.py``.
+
+Floorplan
+---------
+
+The dummy row runs along the bottom. Its driver (two inverters) sits at the near end, and the 16
+gate loads follow at the bit-cell width of 4.8 um, so the dummy wordline on Metal2 is as long as a
+data row. At the far end the wordline climbs a Metal3 bus into the stack columns.
+
+The read stacks stand in two columns at the bit-cell height of 3.0 um, all in one orientation,
+with a dummy stack at each end of each column. Every stack has its own substrate tap. Each column
+carries six Metal3 buses (dummy wordline, VSS shield, bitline, VSS, VDD and TMARGIN), and each
+stack reaches them by Metal2 stubs, so a stack's kind is set only by where its gate stubs land.
+The shield keeps the dummy wordline off the bitline. Without it, the extraction gave 11.3 fF from
+the dummy wordline to the bitline, about half of the bitline's wire. The two columns are joined
+above the stacks, where the precharge PMOS, the sensing inverter and the two SEN buffers sit.
+
+The active stacks are spread evenly over the 32 positions, with the TMARGIN stacks between the
+ON stacks, so the bitline's wire is shared alike by both kinds.
+
+Stack counts
+------------
+
+Each count is set in two places, which LVS holds equal:
+
+========================  ==========================================  ====================================
+Count                     Layout script (top of the file)             Schematic (cells/replica_column.spice)
+========================  ==========================================  ====================================
+ON stacks                 ``ON_STACKS = 4``                           lines ``XON1`` to ``XON4``
+TMARGIN stacks            ``TMARGIN_STACKS = 4``                      lines ``XTM1`` to ``XTM4``
+OFF stacks                ``OFF_STACKS = 24``                         lines ``XOFF1`` to ``XOFF24``
+Columns                   ``STACK_COLUMNS = 2``                       four ``XDUM`` lines (two a column)
+========================  ==========================================  ====================================
+
+The sum of the first three must divide evenly by the number of columns. After a change, run
+``make layout`` and ``signoff run signoff/replica.toml`` for DRC, LVS and the delay row.
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/replica.toml`` on the extracted layout
+(capacitance only, no mismatch). DRC found no error in the kit's deck and LVS matched 115 devices
+and 7 ports. The cell is 101.4 by 77.4 um (7,851 um2), most of which is the empty corner between
+the dummy row and the stack columns. The extracted wire is 25.8 fF on the replica bitline, of which
+1.8 fF goes to the dummy wordline, and 34.8 fF on the dummy wordline.
+
+The delay is taken from DWL_EN's rising edge at the replica's port, driven by a kit buffer, to
+SEN's rising edge. SEN and DWL_FAR carry the timing control's gate inputs (kit gates) and a kit
+MIM capacitor of 13 fF that stands for the 77 um wire across the array.
+
+=========  =====================  ======================  ===================
+Corner     DWL_EN to SEN (ns)     TMARGIN high (ns)       DWL_EN to DWL_FAR
+=========  =====================  ======================  ===================
+tt         0.51                   0.45                    0.18
+ss_cold    1.66                   1.44                    0.53
+ff_hot     0.35                   0.31                    0.14
+sf_cold    1.14                   0.98                    0.36
+fs_hot     1.00                   0.88                    0.36
+=========  =====================  ======================  ===================
+
+The row holds the delay to 2.5 ns with TMARGIN low. The Budgets section of Hohvik architecture
+gives 1.8 ns to the bitline and replica stage and 1.3 ns to the wordline enable and driver, and
+the dummy wordline's driver and row take about half of the latter, 0.7 ns.
+
+TMARGIN high moves SEN 0.22 ns earlier at ss_cold. The Budgets section asks for 0.8 to 1 ns there,
+so the TMARGIN stacks as drawn are too weak for the screen.
