@@ -273,7 +273,7 @@ def draw(path):
     row = Strip(d, 0.0, right, 0.0, 1.0, 2.0)
     in1, out1 = row.inverter(0.3, 0.13, 0.6, 0.13, 1.0)
     in2, out2 = row.inverter(1.0, 0.13, 2.0, 0.13, 3.0)
-    row.d.hwire(row.gate_y, out1, in2)
+    d.hwire(row.gate_y, out1, in2)
     for index in range(LOADS):
         row.gate_load(first_load + index * LOAD_PITCH)
     wordline_end = column_x - 2.8
@@ -296,13 +296,16 @@ def draw(path):
     for index, net in enumerate(["rbl", "VSS", "DWL_FAR", "VDD", "TMARGIN"]):
         y = stacks_top + 0.6 + index * 0.8
         join_y[net] = y
-        d.hwire(y, buses[0][net], buses[-1][net] + 1.0 if net in ("VSS", "VDD", "TMARGIN") else buses[-1][net])
+        labelled = net in ("VSS", "VDD", "TMARGIN")
+        if len(buses) == 1 and not labelled:
+            continue
+        d.hwire(y, buses[0][net], buses[-1][net] + (1.0 if labelled else 0.0))
         for bus in buses:
             d.via2(bus[net], y)
     for net in ("VSS", "VDD", "TMARGIN"):
         d.label("Metal2", net, buses[-1][net] + 0.8, join_y[net])
 
-    # buses down to the dummy row
+    # buses, the first column's down to the dummy row
     for bus in buses:
         for net in ("rbl", "DWL_FAR", "VSS", "VDD", "TMARGIN"):
             d.vwire(bus[net], stacks_y, join_y[net] + 0.25, BUS, "Metal3")
