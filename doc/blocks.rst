@@ -27,11 +27,13 @@ The leaf blocks follow the plan's block table. These ports and structures differ
        in a standalone decoder testbench (schematic, not kept in the repository),
        inside the 1.4 ns transition pulse there.
    * - replica_column
-     - Four replica stacks, two TMARGIN stacks and ten off stacks on the replica bitline, a
-       7 by 7 um MIM capacitor, the dummy wordline driver with 16 read-port gate loads, a 4 um
-       precharge PMOS, and a copy of the data sensing inverter.
+     - Four replica stacks, four TMARGIN stacks and 24 off stacks on the replica bitline in two
+       columns, with a dummy stack at each end of each column, the dummy wordline driver with 16
+       read-port gate loads, a 4 um precharge PMOS, and a copy of the data sensing inverter.
+       Drawn by layout/replica_column.py and simulated from its extraction (replica_column.rst).
      - The stacks sit at bit-cell pitch so that the replica bitline has a data bitline's
-       junctions and leakage.
+       junctions, wire and leakage. Its load has no capacitor, so it tracks a data bitline
+       when the capacitor corner moves against the transistors.
    * - data column and macro
      - Assembly subcircuits ``data_column``, ``hohvik`` and ``hohvik_column`` in macro/, written
        by hohvik/assembly.py. The data column has an RBL port so that the column testbench can
