@@ -30,7 +30,7 @@ The leaf blocks follow the plan's block table. These ports and structures differ
      - Four replica stacks, four TMARGIN stacks and 24 off stacks on the replica bitline in two
        columns, with a dummy stack at each end of each column, the dummy wordline driver with 16
        read-port gate loads, a 4 um precharge PMOS, and a copy of the data sensing inverter.
-       Drawn by layout/replica_column.py and simulated from its extraction (replica_column.rst).
+       Drawn by layout/replica_column.py and simulated from its extraction (see Replica column layout).
      - The stacks sit at bit-cell pitch so that the replica bitline has a data bitline's
        junctions, wire and leakage. Its load has no capacitor, so it tracks a data bitline
        when the capacitor corner moves against the transistors.
