@@ -3,8 +3,8 @@
 * DUMMY WORDLINE DRIVER
 XDRVN1 dwl_enb DWL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first stage, small input load on DWL_EN
 XDRVP1 dwl_enb DWL_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ first stage
-XDRVN2 DWL_FAR dwl_enb VSS VSS sg13_lv_nmos w=1u l=0.13u $ same strength as a data wordline driver output
-XDRVP2 DWL_FAR dwl_enb VDD VDD sg13_lv_pmos w=2u l=0.13u $ same strength as a data wordline driver output
+XDRVN2 DWL_FAR dwl_enb VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ as the data wordline driver output, so both rows rise alike
+XDRVP2 DWL_FAR dwl_enb VDD VDD sg13_lv_pmos w=3.2u l=0.13u $ as the data wordline driver output, so both rows rise alike
 
 * DUMMY ROW
 * One row of read-port gate load at bit-cell pitch. The wire is the drawn one, so it has no element here.
@@ -63,6 +63,12 @@ XOFF21 rbl VSS VDD VSS replica_stack
 XOFF22 rbl VSS VDD VSS replica_stack
 XOFF23 rbl VSS VDD VSS replica_stack
 XOFF24 rbl VSS VDD VSS replica_stack
+XOFF25 rbl VSS VDD VSS replica_stack
+XOFF26 rbl VSS VDD VSS replica_stack
+XOFF27 rbl VSS VDD VSS replica_stack
+XOFF28 rbl VSS VDD VSS replica_stack
+XOFF29 rbl VSS VDD VSS replica_stack
+XOFF30 rbl VSS VDD VSS replica_stack
 * One dummy at each end of each stack column, so every stack sees the same neighbours.
 XDUM1 rbl VSS VSS VSS replica_stack
 XDUM2 rbl VSS VSS VSS replica_stack
@@ -78,7 +84,7 @@ XSP so rbl VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ copy of the data sensing invert
 XBN1 senb so VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small load on the sensing node
 XBP1 senb so VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small load on the sensing node
 XBN2 SEN senb VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drives the timing control, about 10 fF
-XBP2 SEN senb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the timing control
+XBP2 SEN senb VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ fast rise, so slow PMOS corners do not delay SEN against the bitline
 .ends replica_column
 
 .subckt replica_stack RBL WL DATA VSS

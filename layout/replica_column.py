@@ -7,7 +7,7 @@ import sys
 # Each must equal the number of lines of its group in cells/replica_column.spice.
 ON_STACKS = 4
 TMARGIN_STACKS = 4
-OFF_STACKS = 24
+OFF_STACKS = 30
 STACK_COLUMNS = 2  # the positions are shared equally between the columns
 
 # PITCHES
@@ -270,9 +270,9 @@ def draw(path):
     first_load = 6.0
     column_x = first_load + LOADS * LOAD_PITCH + 2.0
     right = column_x + (STACK_COLUMNS - 1) * COLUMN_PITCH + 5.5
-    row = Strip(d, 0.0, right, 0.0, 1.0, 2.0)
+    row = Strip(d, 0.0, right, 0.0, 2.0, 3.2)
     in1, out1 = row.inverter(0.3, 0.13, 0.6, 0.13, 1.0)
-    in2, out2 = row.inverter(1.0, 0.13, 2.0, 0.13, 3.0)
+    in2, out2 = row.inverter(2.0, 0.13, 3.2, 0.13, 3.0)
     d.hwire(row.gate_y, out1, in2)
     for index in range(LOADS):
         row.gate_load(first_load + index * LOAD_PITCH)
@@ -336,7 +336,7 @@ def draw(path):
 
     sense_in, sense_out = periphery.inverter(0.15, 0.8, 1.2, 0.13, column_x + 3.5)
     buffer_in, buffer_out = periphery.inverter(0.3, 0.13, 0.6, 0.13, column_x + 6.5)
-    drive_in, drive_out = periphery.inverter(0.6, 0.13, 1.2, 0.13, column_x + 9.0)
+    drive_in, drive_out = periphery.inverter(0.6, 0.13, 2.4, 0.13, column_x + 9.0)
     d.hwire(gate_y, buses[0]["rbl"], sense_in)
     d.hwire(gate_y, sense_out, buffer_in)
     d.hwire(gate_y, buffer_out, drive_in)
