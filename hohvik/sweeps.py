@@ -37,7 +37,7 @@ def plan():
         sweeps.append((f"replica_{corner}", [CROSSING_REPLICA, "replica", "--corner", corner], "replica"))
     for corner in ("ss_cold", "fs_hot"):
         sweeps.append((f"column_300_{corner}", [MAIN, "column", "--corner", corner, "--samples", "300"], "column"))
-    sweeps.append(("skew_ff_hot", [MAIN, "skew", "--corner", "ff_hot"], "skew"))
+    sweeps.append(("skew_ff_hot", [CROSSING_MAIN, "skew", "--corner", "ff_hot"], "skew"))
     for strength in ("100", "60", "45", "30", "25"):
         for tmargin in ("0", "1"):
             sweeps.append((f"screen_{strength}_tmargin{tmargin}",
@@ -68,13 +68,21 @@ def read_figures(path):
 def collect(folder, bench):
     """Figures of every run of one bench in a signoff out folder, by run name.
 
-    A run whose log holds no figure is returned with an empty dict, so it is counted as failed.
+    The deck's run.log and a post script's post.log are both read. A run whose logs hold no
+    figure is returned with an empty dict, so it is counted as failed.
     A folder with no run at all raises SweepError.
     """
     logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/run.log"))
     if not logs:
         raise SweepError(f"no run of {bench} under {folder}")
-    return {log.parent.name: read_figures(log) for log in logs}
+    runs = {}
+    for log in logs:
+        figures = read_figures(log)
+        post = log.with_name("post.log")
+        if post.exists():
+            figures.update(read_figures(post))
+        runs[log.parent.name] = figures
+    return runs
 
 
 def worst(runs, figure):

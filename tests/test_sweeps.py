@@ -61,3 +61,9 @@ def test_failed_run_is_counted(tmp_path):
 def test_folder_without_runs_fails(tmp_path):
     with pytest.raises(SweepError):
         collect(tmp_path, "column")
+
+
+def test_post_script_figures_are_read(tmp_path):
+    write_run(tmp_path, "skew", "ff_hot", "tsen_low = 1e-9\n")
+    (tmp_path / "spec" / "skew" / "ff_hot" / "post.log").write_text("bit_errors = 2\n")
+    assert collect(tmp_path, "skew") == {"ff_hot": {"tsen_low": 1e-9, "bit_errors": 2.0}}
