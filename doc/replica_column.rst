@@ -23,7 +23,7 @@ The shield keeps the dummy wordline off the bitline. Without it, the extraction 
 the dummy wordline to the bitline, about half of the bitline's wire. The two columns are joined
 above the stacks, where the precharge PMOS, the sensing inverter and the two SEN buffers sit.
 
-The active stacks are spread evenly over the 32 positions, with the TMARGIN stacks between the
+The active stacks are spread evenly over the 38 positions, with the TMARGIN stacks between the
 ON stacks, so the bitline's wire is shared alike by both kinds.
 
 Stack counts
@@ -36,7 +36,7 @@ Count                     Layout script (top of the file)             Schematic 
 ========================  ==========================================  ====================================
 ON stacks                 ``ON_STACKS = 4``                           lines ``XON1`` to ``XON4``
 TMARGIN stacks            ``TMARGIN_STACKS = 4``                      lines ``XTM1`` to ``XTM4``
-OFF stacks                ``OFF_STACKS = 24``                         lines ``XOFF1`` to ``XOFF24``
+OFF stacks                ``OFF_STACKS = 30``                         lines ``XOFF1`` to ``XOFF30``
 Columns                   ``STACK_COLUMNS = 2``                       four ``XDUM`` lines (two a column)
 ========================  ==========================================  ====================================
 
@@ -47,10 +47,12 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/replica.toml`` on the extracted layout
-(capacitance only, no mismatch). DRC found no error in the kit's deck and LVS matched 115 devices
-and 7 ports. The cell is 101.4 by 77.4 um (7,851 um2), most of which is the empty corner between
-the dummy row and the stack columns. The extracted wire is 25.8 fF on the replica bitline, of which
-1.8 fF goes to the dummy wordline, and 34.8 fF on the dummy wordline.
+(capacitance only, no mismatch) with 4 ON, 4 TMARGIN and 30 OFF stacks. DRC found no error in the
+kit's deck, LVS matched, and the planted fault (the TMARGIN stacks' gates drawn onto the dummy
+wordline) was caught by LVS. The cell is 8,987 um2, most of which is the empty corner between the
+dummy row and the stack columns. ``signoff extract`` gives 29.2 fF on the replica bitline and
+39.2 fF on the dummy wordline, which climbs both stack columns after its 77 um run along the dummy
+row.
 
 The delay is taken from DWL_EN's rising edge at the replica's port, driven by a kit buffer, to
 SEN's rising edge. SEN and DWL_FAR carry the timing control's gate inputs (kit gates) and a kit
@@ -59,16 +61,19 @@ MIM capacitor of 13 fF that stands for the 77 um wire across the array.
 =========  =====================  ======================  ===================
 Corner     DWL_EN to SEN (ns)     TMARGIN high (ns)       DWL_EN to DWL_FAR
 =========  =====================  ======================  ===================
-tt         0.51                   0.45                    0.18
-ss_cold    1.66                   1.44                    0.53
-ff_hot     0.35                   0.31                    0.14
-sf_cold    1.14                   0.98                    0.36
-fs_hot     1.00                   0.88                    0.36
+tt         0.47                   0.41                    0.17
+ss_cold    1.56                   1.33                    0.52
+ff_hot     0.33                   0.29                    0.13
+sf_cold    1.12                   0.95                    0.37
+fs_hot     0.92                   0.80                    0.33
 =========  =====================  ======================  ===================
 
 The row holds the delay to 2.5 ns with TMARGIN low. The Budgets section of Hohvik architecture
 gives 1.8 ns to the bitline and replica stage and 1.3 ns to the wordline enable and driver, and
 the dummy wordline's driver and row take about half of the latter, 0.7 ns.
 
-TMARGIN high moves SEN 0.22 ns earlier at ss_cold. The Budgets section asks for 0.8 to 1 ns there,
-so the TMARGIN stacks as drawn are too weak for the screen.
+The stack counts were set on the column bench with this extraction, so that a nominal data
+bitline is about 330 mV below the sensing trip point at SEN at sf_cold and ss_cold (see the
+design notes). TMARGIN high moves SEN 0.23 ns earlier at ss_cold, where the screen needs about
+0.85 ns, so the TMARGIN stacks as drawn are too weak for the screen. Only the replica bitline's
+own discharge, about 0.46 ns of the 1.56 ns, depends on the stack count.
