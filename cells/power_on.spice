@@ -1,14 +1,19 @@
 .subckt power_on POR VDD VSS
 
-* DELAY NODE
-XPC charge VSS VDD VDD sg13_lv_pmos w=0.15u l=4u $ weak and long, always on, sets the delay
-XCAP VSS charge VSS VSS sg13_lv_nmos w=2u l=2u $ gate capacitance of the delay node
+* SUPPLY SENSE
+* level sits one diode below the supply. The leak keeps it near 0 V until the diode conducts.
+XDIODE VDD VDD level VSS sg13_lv_nmos w=0.3u l=0.13u $ one threshold drop from the supply
+XLEAK level VSS VSS VSS sg13_lv_nmos w=2u l=0.13u $ off device, leaks level down while the diode is below threshold
+
+* DETECTOR
+* Once the supply is up, the weak pull-up sees only the diode drop as its gate drive, so it draws
+* a few nA at most while the pull-down holds sense low.
+XPD sense level VDD VDD sg13_lv_pmos w=0.15u l=2u $ weak and long, holds sense high while level is low
+XND sense level VSS VSS sg13_lv_nmos w=0.3u l=1u $ pulls sense low once level passes its threshold
 
 * OUTPUT
-XP1 stage1 charge VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small first stage on the slow node
-XN1 stage1 charge VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ small first stage on the slow node
-XP2 stage2 stage1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ sharpens the slow edge
-XN2 stage2 stage1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ sharpens the slow edge
-XP3 POR stage2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives one gate in the timing control
-XN3 POR stage2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one gate in the timing control
+XP1 senseb sense VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ long channel, slows the release by a few stage delays
+XN1 senseb sense VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel, slows the release by a few stage delays
+XP2 POR senseb VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ drives one gate in the timing control
+XN2 POR senseb VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ drives one gate in the timing control
 .ends power_on

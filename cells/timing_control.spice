@@ -21,21 +21,29 @@ XPREB PRE_B busyb VDD VSS tc_drive
 XWENB wenb WE busy VDD VSS tc_nand2
 XWEN WEN wenb VDD VSS tc_drive
 
+* SENSE DELAY
+* sen_late follows SEN's rising edge after a copy of the sense latch's capture path and its falling
+* edge at once, so every read or write gets exactly one pulse however long SEN stays high.
+XSD sen_d SEN VDD VSS tc_capture
+XSLB sen_lateb SEN sen_d VDD VSS tc_nand2
+XSL sen_late sen_lateb VDD VSS tc_inv
+
 * LATCH ENABLE
-XLEB leb SEN RWEN web VDD VSS tc_nand3
+* A pulse from SEN's rising edge, on reads only.
+XRDOPB rd_opb RWEN web VDD VSS tc_nand2
+XRDOP rd_op rd_opb VDD VSS tc_inv
+XLEB leb SEN sen_lateb rd_op VDD VSS tc_nand3
 XLE LE leb VDD VSS tc_drive
 
 * REGISTER RESET
-* A read resets from LE at the far column, a write from SEN. The delay keeps LE open long enough for the far latch to capture at ss_cold.
-* POR holds the register reset, and so the precharge on, until the supply is up.
-XWRDONE wr_doneb SEN WE VDD VSS tc_nand2
+* The reset waits until the pulse is over at both ends of the LE wire, so on a read the far latch
+* has closed before the wordline falls, and on a write (LE low) it follows the end of the pulse.
+* It is a level, not an edge: a register that powers up set with the replica bitline low is
+* reset as soon as SEN has been high for the pulse width. POR holds it during the supply ramp.
 XLEFARB le_farb LE_FAR VDD VSS tc_inv
-XRSTREQ rst_req wr_doneb le_farb VDD VSS tc_nand2
-XRD1 rst_d1 rst_req VDD VSS tc_slow
-XRD2 rst_d2 rst_d1 VDD VSS tc_slow
-XRD3 rst_d3 rst_d2 VDD VSS tc_slow
+XRSTOPB rst_opb sen_late leb le_farb VDD VSS tc_nand3
 XPORB por_b POR VDD VSS tc_inv
-XRD4 RST rst_d3 por_b VDD VSS tc_nand2
+XRST RST rst_opb por_b VDD VSS tc_nand2
 
 * RECOVERY DELAY
 * SEN falls when the replica bitline passes its trip point on the way up, not when it is back at VDD.
@@ -120,3 +128,16 @@ XPA Y A p1 VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series, only drives the de
 XPB p1 B p2 VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series
 XPC p2 C VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series
 .ends tc_nor3
+
+.subckt tc_capture Y A VDD VSS
+XPS so_b A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's sense buffer
+XNS so_b A VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ the latch's sense buffer
+XNT hold VDD so_b VSS sg13_lv_nmos w=0.4u l=0.13u $ the latch's transmission gate, held open
+XPT hold VSS so_b VDD sg13_lv_pmos w=0.4u l=0.13u $ the latch's transmission gate, held open
+XPO out hold VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ the latch's output stage as load
+XNO out hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ the latch's output stage as load
+XPL spare hold VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ extra load for four sigma of the latch's capture spread
+XNL spare hold VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ extra load for four sigma of the latch's capture spread
+XPI Y hold VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ the latch's keeper inverter
+XNI Y hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ the latch's keeper inverter
+.ends tc_capture
