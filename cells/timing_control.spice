@@ -32,8 +32,8 @@ XSL sen_late sen_lateb VDD VSS tc_inv
 * A pulse from SEN's rising edge, on reads only.
 XRDOPB rd_opb RWEN web VDD VSS tc_nand2
 XRDOP rd_op rd_opb VDD VSS tc_inv
-XLEB leb SEN sen_lateb rd_op VDD VSS tc_nand3
-XLE LE leb VDD VSS tc_drive
+XLEB leb SEN sen_lateb rd_op VDD VSS tc_le_nand
+XLE LE leb VDD VSS tc_le_drive
 
 * REGISTER RESET
 * The reset waits until the pulse is over at both ends of the LE wire, so on a read the far latch
@@ -134,10 +134,22 @@ XPS so_b A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's sense buffer
 XNS so_b A VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ the latch's sense buffer
 XNT hold VDD so_b VSS sg13_lv_nmos w=0.4u l=0.13u $ the latch's transmission gate, held open
 XPT hold VSS so_b VDD sg13_lv_pmos w=0.4u l=0.13u $ the latch's transmission gate, held open
-XPO out hold VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ the latch's output stage as load
-XNO out hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ the latch's output stage as load
-XPL spare hold VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ extra load for four sigma of the latch's capture spread
-XNL spare hold VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ extra load for four sigma of the latch's capture spread
+XPO out hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ output stage load, trimmed so the pulse is capture plus four sigma
+XNO out hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ output stage load, trimmed so the pulse is capture plus four sigma
 XPI Y hold VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ the latch's keeper inverter
 XNI Y hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ the latch's keeper inverter
 .ends tc_capture
+
+.subckt tc_le_nand Y A B C VDD VSS
+XNA Y A n1 VSS sg13_lv_nmos w=1.8u l=0.13u $ three in series, wide for the LE rise after SEN
+XNB n1 B n2 VSS sg13_lv_nmos w=1.8u l=0.13u $ three in series, wide for the LE rise after SEN
+XNC n2 C VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ three in series, wide for the LE rise after SEN
+XPA Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ ends the pulse, one of three
+XPB Y B VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ ends the pulse, one of three
+XPC Y C VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ ends the pulse, one of three
+.ends tc_le_nand
+
+.subckt tc_le_drive Y A VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ 16 latches and 26 fF of wire, out and back
+XP Y A VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ sets SEN to LE at the far latch, about 0.43 ns at ss_cold
+.ends tc_le_drive
