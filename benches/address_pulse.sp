@@ -26,9 +26,10 @@ Xdrive_a3 a3 src_low vdd 0 sg13g2_buf_2
 Xdrive_we we src_low vdd 0 sg13g2_buf_2
 
 * DETECTOR, DECODER AND THEIR LOADS
+* A kit inverter stands for the timing control's ATD input, a little heavier than its own.
 Xdetect a0 a1 a2 a3 re we atd vdd 0 transition_detector
 Xregister atd rst rwen vdd 0 enable_register
-Xatd_load atdb atd vdd 0 tc_inv
+Xatd_load atdb atd vdd 0 sg13g2_inv_1
 Vrst rst 0 0
 Xdecode a0 a1 a2 a3 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 vdd 0 row_decoder
 XWL0 dec0 0 0 rwl0 wwl0 vdd 0 wordline_driver

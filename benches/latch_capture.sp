@@ -21,9 +21,9 @@ Xdrive_rbl rbl src_rbl vdd 0 sg13g2_buf_2
 Xdrive_le le_in src_le vdd 0 sg13g2_buf_2
 
 * LE DRIVER
-* The same inverting driver as the timing control's, fed through one inverter.
-Xleb leb le_in vdd 0 tc_inv
-Xle le leb vdd 0 tc_drive
+* A kit inverter of the timing control's LE driver strength.
+Xleb leb le_in vdd 0 sg13g2_inv_1
+Xle le leb vdd 0 sg13g2_inv_4
 
 * LE WIRE
 * Out to the far column and back, 2 x 77 um of Metal2 in four sections.
