@@ -103,9 +103,10 @@ Cwwl15 wwl15 0 29.06f
 * the replica bitline within 5% of the supply. bad is high until the supply reaches 90% and
 * wherever the path is not idle, so its last fall is the settling time. A path that is not idle at
 * the end of the run is lifted clear of the threshold, so that measure fails and gives no figure.
-* With steps of 1/100 of the ramp and the default reltol, 9 of 30 ss_cold draws stopped on the
-* 10 us ramp with "timestep too small" on a kit input buffer at about 0.5 V of supply. The shorter
-* step and the tighter reltol each cured the draws tried, and both are kept.
+* With steps of 1/100 of the ramp, 9 of 30 ss_cold draws stopped on the 10 us ramp with "timestep
+* too small" on a kit input buffer at about 0.5 V of supply (signoff sim of this testbench at
+* ss_cold, 30 samples). The tighter reltol cured the one draw tried alone, and the shorter step
+* cured all nine with it, so both are kept.
 .option reltol=1e-4
 
 .control

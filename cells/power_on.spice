@@ -14,10 +14,11 @@ XP1 senseb sense VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ long channel, slows the re
 XN1 senseb sense VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel, slows the release by a few stage delays
 
 * RAMP DELAY
-* The level detector trips at 0.2 to 0.4 V at the hot and typical corners. On a fast ramp this
-* delay holds POR until the ramp has ended, and on a slow ramp the charge node follows the supply.
+* At the hot and typical corners the level detector trips below the supply at which the control
+* logic switches cleanly. On a fast ramp this delay holds POR until the ramp has ended, and on a
+* slow ramp the charge node follows the supply.
 XPC charge VSS VDD VDD sg13_lv_pmos w=0.15u l=4u $ weak and long, always on, sets the delay
-XCAP VSS charge VSS VSS sg13_lv_nmos w=1u l=1u $ gate capacitance, POR ends within 5 ns of a 40 ns ramp
+XCAP VSS charge VSS VSS sg13_lv_nmos w=1u l=1u $ gate capacitance, small enough that POR ends soon after a 40 ns ramp
 XP3 chargeb charge VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small first stage on the slow node
 XN3 chargeb charge VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ small first stage on the slow node
 XP4 done chargeb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ sharpens the slow edge

@@ -38,8 +38,8 @@ XLE LE leb VDD VSS tc_le_drive
 * REGISTER RESET
 * The reset waits until the pulse is over at both ends of the LE wire, so on a read the far latch
 * has closed before the wordline falls, and on a write (LE low) it follows the end of the pulse.
-* It is a level, not an edge: a register that powers up set with the replica bitline low is
-* reset as soon as SEN has been high for the pulse width. POR holds it during the supply ramp.
+* The reset is a level rather than an edge, so a register that powers up set with the replica
+* bitline low is reset once SEN has been high for the pulse width. POR holds it during the ramp.
 XLEFARB le_farb LE_FAR VDD VSS tc_inv
 XRSTOPB rst_opb sen_late leb le_farb VDD VSS tc_nand3
 XPORB por_b POR VDD VSS tc_inv
@@ -151,5 +151,5 @@ XPC Y C VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ ends the pulse, one of three
 
 .subckt tc_le_drive Y A VDD VSS
 XN Y A VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ 16 latches and 26 fF of wire, out and back
-XP Y A VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ sets SEN to LE at the far latch, about 0.43 ns at ss_cold
+XP Y A VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ sets the delay from SEN to LE at the far latch
 .ends tc_le_drive
