@@ -105,8 +105,8 @@ Cwwl15 wwl15 0 29.06f
 * the end of the run is lifted clear of the threshold, so that measure fails and gives no figure.
 * With steps of 1/100 of the ramp, 9 of 30 ss_cold draws stopped on the 10 us ramp with "timestep
 * too small" on a kit input buffer at about 0.5 V of supply (signoff sim of this testbench at
-* ss_cold, 30 samples). The tighter reltol cured the one draw tried alone, and the shorter step
-* cured all nine with it, so both are kept.
+* ss_cold, 30 samples). The tighter reltol alone moved the failures to 9 other draws. With the
+* shorter step as well, all nine of those passed, so both are kept.
 .option reltol=1e-4
 
 .control
