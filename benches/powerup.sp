@@ -98,17 +98,17 @@ Cwwl14 wwl14 0 29.06f
 Crwl15 rwl15 0 32.26f
 Cwwl15 wwl15 0 29.06f
 
-* The time step may grow to 1/300 of the ramp, because a run costs by activity and not by
-* simulated time. Idle is judged against the supply at each instant: RWEN, PRE_B and SEN low, and
-* the replica bitline within 5% of the supply. bad is high until the supply reaches 90% and
-* wherever the path is not idle, so its last fall is the settling time. A path that is not idle at
-* the end of the run is lifted clear of the threshold, so that measure fails and gives no figure.
 * With steps of 1/100 of the ramp, 9 of 30 ss_cold draws stopped on the 10 us ramp with "timestep
 * too small" on a kit input buffer at about 0.5 V of supply (signoff sim of this testbench at
 * ss_cold, 30 samples). The tighter reltol alone moved the failures to 9 other draws. With the
 * shorter step as well, all nine of those passed, so both are kept.
 .option reltol=1e-4
 
+* The time step may grow to 1/300 of the ramp, because a run costs by activity and not by
+* simulated time. Idle is judged against the supply at each instant: RWEN, PRE_B and SEN low, and
+* the replica bitline within 5% of the supply. bad is high until the supply reaches 90% and
+* wherever the path is not idle, so its last fall is the settling time. A path that is not idle at
+* the end of the run is lifted clear of the threshold, so that measure fails and gives no figure.
 .control
 set num_threads=1
 save v(vdd_macro) v(rwen) v(pre_b) v(sen) v(xreplica.rbl) v(por)
