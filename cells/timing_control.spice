@@ -23,7 +23,9 @@ XWEN WEN wenb VDD VSS tc_drive
 
 * SENSE DELAY
 * sen_late follows SEN's rising edge after a copy of the sense latch's capture path and its falling
-* edge at once, so every read or write gets exactly one pulse however long SEN stays high.
+* edge at once, so every read or write gets exactly one pulse however long SEN stays high. The copy
+* leaves out the latch's output stage, which trims the pulse to the far latch's capture time plus
+* four sigma of its spread.
 XSD sen_d SEN VDD VSS tc_capture
 XSLB sen_lateb SEN sen_d VDD VSS tc_nand2
 XSL sen_late sen_lateb VDD VSS tc_inv
@@ -134,8 +136,6 @@ XPS so_b A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's sense buffer
 XNS so_b A VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ the latch's sense buffer
 XNT hold VDD so_b VSS sg13_lv_nmos w=0.4u l=0.13u $ the latch's transmission gate, held open
 XPT hold VSS so_b VDD sg13_lv_pmos w=0.4u l=0.13u $ the latch's transmission gate, held open
-XPO out hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ output stage load, trimmed so the pulse is capture plus four sigma
-XNO out hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ output stage load, trimmed so the pulse is capture plus four sigma
 XPI Y hold VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ the latch's keeper inverter
 XNI Y hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ the latch's keeper inverter
 .ends tc_capture
