@@ -4,7 +4,7 @@ Hohvik power-up testbench: control path settles idle after a supply ramp, every 
 .param tstop={ramp+150n}
 .csparam ramp={ramp}
 .csparam tstop={tstop}
-.csparam tmax={ramp/300}
+.csparam tmax={max(ramp/1000, 0.4n)}
 .csparam supply={vdd}
 
 * SUPPLIES
@@ -100,11 +100,11 @@ Cwwl15 wwl15 0 29.06f
 
 * With steps of 1/100 of the ramp, 9 of 30 ss_cold draws stopped on the 10 us ramp with "timestep
 * too small" on a kit input buffer at about 0.5 V of supply (signoff sim of this testbench at
-* ss_cold, 30 samples). The tighter reltol alone moved the failures to 9 other draws. With the
-* shorter step as well, all nine of those passed, so both are kept.
+* ss_cold, 30 samples). The tighter reltol alone moved the failures to 9 other draws, and steps of
+* 1/300 of the ramp with it still left 4 of 30. Steps of 1/1000 of the ramp passed all four.
 .option reltol=1e-4
 
-* The time step may grow to 1/300 of the ramp, because a run costs by activity and not by
+* The time step may grow to 1/1000 of the slow ramp, because a run costs by activity and not by
 * simulated time. Idle is judged against the supply at each instant: RWEN, PRE_B and SEN low, and
 * the replica bitline within 5% of the supply. bad is high until the supply reaches 90% and
 * wherever the path is not idle, so its last fall is the settling time. A path that is not idle at
