@@ -4,6 +4,7 @@ Hohvik power-up testbench: control path settles idle after a supply ramp, every 
 .param tstop={ramp+150n}
 .csparam ramp={ramp}
 .csparam tstop={tstop}
+.csparam tquiet={ramp+100n}
 .csparam tmax={max(ramp/1000, 0.4n)}
 .csparam supply={vdd}
 
@@ -111,7 +112,7 @@ Cwwl15 wwl15 0 29.06f
 * the end of the run is lifted clear of the threshold, so that measure fails and gives no figure.
 .control
 set num_threads=1
-save v(vdd_macro) v(rwen) v(pre_b) v(sen) v(xreplica.rbl) v(por)
+save v(vdd_macro) v(rwen) v(pre_b) v(sen) v(xreplica.rbl) v(por) i(vmacro)
 tran 0.5n $&tstop 0 $&tmax
 meas tran t90 when v(vdd_macro)=$&supply*0.9 rise=1
 let s = v(vdd_macro)
@@ -126,5 +127,11 @@ let judged = bad+2*final
 meas tran tidle when judged=0.5 fall=last
 let settle_ns = (tidle-t90)*1e9
 print settle_ns
+
+* IDLE CURRENT
+* An analog figure beside the settling time, which shows that each mismatch draw acts.
+meas tran idle_current avg i(vmacro) from=$&tquiet to=$&tstop
+let idle_na = -idle_current*1e9
+print idle_na
 .endc
 .end
