@@ -79,8 +79,11 @@ ss_cold. At ff_hot with a 10 ns ramp the transition detector also gave one pulse
   through the replica and the reset path and toggles ACK once, so the macro reaches idle within
   one cycle of the ramp. Every macro and column run starts from a supply ramp, so a register
   that came up set must have cleared itself before the first operation for the run to pass.
-  Whether it came up set in a given run is not recorded. A power-on bias that survives mismatch
-  remains open, and is listed in signoff/pending.
+  Whether it came up set in a given run is not recorded.
+- Fix as built later: a register reset from a power-on cell and from a SEN level (see "Power-on
+  signal" below), shown by the powerup row at 40 ns and 10 us ramps with 30 samples at every
+  corner. A self-clearing read never happens in the assembled circuit, because SEN and the reset
+  chain rise with the supply together (finding R13 of the review).
 
 Macro testbench over its time limit at ss_cold
 ----------------------------------------------
@@ -123,3 +126,111 @@ one fs_hot write-margin run, on the wordline node at the moment the cell flipped
   so that change was not kept. The next step is to find which device of the input stage the
   Newton iteration fails on. read_margin_low and read_margin_high stay in signoff/pending until
   every run finishes.
+
+LE pulse delay that does not track the latch
+--------------------------------------------
+
+The first LE pulse came from four long-channel inverters behind SEN. In a standalone deck of the
+timing control on the LE wire (schematic, nominal, not kept in the repository) it was 1.20 ns wide
+at the far latch at ss_cold and 0.64 ns at tt, against a capture time plus four sigma of 0.52 and
+0.15 ns (benches/latch_capture.sp on the kit's mismatch models, 30 samples at ss_cold and 10 at
+the other corners, run by hand).
+
+- Cause: the long-channel stages slow by 1.9 times from tt to ss_cold, the latch's capture path
+  by 3.3 times.
+- Fix: the delay is a copy of the latch's capture path. The pulse is now 0.59, 0.19, 0.13, 0.40
+  and 0.37 ns wide at ss_cold, tt, ff_hot, sf_cold and fs_hot, against a capture time plus four
+  sigma of 0.52, 0.15, 0.10, 0.36 and 0.32 ns.
+
+SEN to LE over its budget
+-------------------------
+
+With the first-cut NAND3 and driver, SEN to LE at the far latch took 0.59 ns at ss_cold in the
+same standalone deck, against the plan's 0.4 ns. Doubling the driver alone gave 0.63 ns, because
+the NAND3 then set the edge.
+
+- Fix: a wider NAND3 and a 4.8 um by 2.4 um driver give 0.43 ns in that deck and 0.53 ns in the
+  column testbench at ss_cold (schematic, nominal devices), still over the budget. The read access
+  row has room for it (see the README), so the budget line is listed in signoff/pending.
+
+Power-on signal
+---------------
+
+In a standalone deck (10 us and 40 ns ramps, five corners, not kept in the repository), a
+long-channel pull-up against a diode stack drew 0.28 to 1.25 uA. A detector that switched its own
+pull-down off was bistable and stuck asserted at the cold corners (1.9 uA). A diode-drop detector
+alone tripped at 0.2 to 0.4 V at tt, ff_hot and fs_hot, below where its output stage switched,
+so POR never rose there on a 10 us ramp.
+
+- Fix: the level detector and a ramp delay must both be met before POR releases. POR stays high
+  through a 40 ns ramp at every corner. On a 10 us ramp it holds to 0.65 V at ss_cold but only to
+  0.17 V at ff_hot, so at the hot corners a slow ramp is brought idle by a second reset in the
+  timing control: while the replica bitline is low, SEN is high, and a SEN level with LE and
+  LE_FAR low resets the register without needing an edge. Idle current of the power-on cell is
+  0.09 nA at ss_cold, 1.4 nA at tt and 94 nA at ff_hot.
+
+Time-step collapse in the power-up testbench
+--------------------------------------------
+
+With steps of 1/100 of the ramp, 9 of 30 ss_cold runs on the 10 us ramp stopped with "timestep too
+small" on a kit input buffer at about 0.5 V of supply. ``reltol=1e-4`` moved the failures to 9
+other draws, and steps of 1/300 with it still left 4 of 30.
+
+- Fix: steps of 1/1000 of the slow ramp and ``reltol=1e-4`` in the power-up deck. All 300 runs
+  gave a figure (``signoff sim signoff/hohvik.toml powerup --samples 30`` at the five corners), at
+  about 9.5 CPU-seconds each with every core busy.
+
+Replica fired after the data bitline had discharged
+---------------------------------------------------
+
+In the first cut SEN came 2.3 to 2.9 times later than a data bitline reached the sensing trip
+point, so the bitline was fully discharged at SEN and the read-margin rows measured the trip point
+itself. Its 7 by 7 um MIM capacitor was about 75 of the replica's 100 fF, and that capacitance
+moves with the capacitor corner while a data bitline's does not.
+
+- Cause: the replica carried four stacks against about four data bitlines' worth of capacitance.
+  The replica path also had two rising edges that only it has (its own dummy wordline driver was
+  weaker than a data wordline driver, and SEN's buffer rose through a 1.2 um PMOS). At fs_hot,
+  where the PMOS is slow, SEN came 123 mV of bitline later than at sf_cold (column bench,
+  schematic, nominal devices, ``signoff sim ... column --samples 0``).
+- Fix: the MIM capacitor is gone. The replica bitline's load is now junctions and wire like a data
+  bitline's: 4 ON, 4 TMARGIN and 30 OFF stacks in two columns of 19 at bit-cell pitch, with a dummy
+  stack at each end. The dummy wordline driver is sized as a data wordline driver (3.2 um PMOS,
+  2.0 um NMOS), and SEN rises through a 2.4 um PMOS. The counts were set on the extracted layout,
+  because the drawn dummy wordline carries 35 fF (it climbs both stack columns) where the
+  schematic estimate had 15 fF.
+- Result (column bench, extracted replica, nominal devices): a data bitline is 334 mV below the
+  trip point at SEN at ss_cold, 327 mV at sf_cold. Over the 30 samples at sf_cold, 28 runs gave a
+  mean of 329 mV with a sigma of 39 mV and a worst of 236 mV (two runs stopped in the supply ramp,
+  see the time-step entry).
+
+Read-margin spread larger than planned
+--------------------------------------
+
+The plan put the bitline's spread at SEN at 30 to 40 mV of sigma and asked for 250 to 300 mV of
+nominal margin. On the replica schematic with 48 stack positions, 30 samples at sf_cold gave a
+sigma of 48 mV and a worst of 202 mV for a nominal 302 mV, and with 40 positions a sigma of 54 mV
+and a worst of 172 mV for a nominal 260 mV (column bench, schematic).
+
+- Cause: the data read stack (two 0.6 by 0.13 um devices, about 14 mV of threshold sigma each)
+  sets about 6% of spread in its current, and at sf_cold the bitline falls about 700 mV by SEN.
+- Fix: the nominal margin at the thinnest corner (sf_cold) is set to 150 mV plus about four sigma,
+  330 mV, instead of the planned 250 to 300 mV. The other corners come out higher (see the
+  README), which costs access time only at corners with room to spare.
+
+TMARGIN cannot move SEN far enough with stacks alone
+----------------------------------------------------
+
+The screen needs TMARGIN to move SEN earlier by more than the delay from SEN to the latches' sample
+point plus the time a nominal bitline takes to fall 150 mV, about 0.85 ns at ss_cold. With four
+TMARGIN stacks beside the four ON stacks, SEN moves from 1.558 ns to 1.330 ns after DWL_EN at
+ss_cold, 0.23 ns (replica bench, extracted, ``signoff sim signoff/replica.toml replica``).
+
+- Cause: doubling the stack current halves only the replica bitline's own discharge, which is
+  about 0.46 ns of the 1.56 ns. The rest is the dummy wordline (0.52 ns to the stack columns), its
+  climb into the columns, the sensing inverter on a slow input and the SEN buffers, and none of
+  that depends on the stack count. Even infinitely many TMARGIN stacks would move SEN by less than
+  0.46 ns.
+- Fix: not built. TMARGIN would also have to shorten a fixed part of the path, for example by
+  tapping the dummy wordline earlier or bypassing a SEN buffer. The screen stays listed in
+  signoff/pending.
