@@ -1,24 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := macro/data_column.spice macro/hohvik.spice macro/hohvik_column.spice \
-             benches/macro.sp benches/energy.sp benches/column.sp
 
-.PHONY: all generate check-generated unit pending signoff test clean
+.PHONY: all unit pending signoff test clean
 
-all: generate
+all:
 	signoff sim signoff/hohvik.toml macro --corner tt
-
-# ASSEMBLY NETLISTS AND DECKS
-generate:
-	$(PYTHON) -m hohvik.assembly macro
-	$(PYTHON) -m hohvik.benches benches
-
-# The committed netlists and decks must be what the generators write now.
-check-generated:
-	rm -rf build/generated && mkdir -p build/generated/macro build/generated/benches
-	$(PYTHON) -m hohvik.assembly build/generated/macro
-	$(PYTHON) -m hohvik.benches build/generated/benches
-	for f in $(GENERATED); do diff -q $$f build/generated/$$f || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +16,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: check-generated unit pending signoff
+test: unit pending signoff
 
 clean:
 	rm -rf build spec

@@ -33,7 +33,7 @@ The leaf blocks follow the plan's block table. These ports and structures differ
      - The stacks sit at bit-cell pitch so that the replica bitline has a data bitline's
        junctions and leakage.
    * - data column and macro
-     - Assembly subcircuits ``data_column``, ``hohvik`` and ``hohvik_column`` in macro/, written
-       by hohvik/assembly.py. The data column has an RBL port so that the column testbench can
-       reach the bitline.
+     - Hand-written assembly subcircuits ``data_column``, ``hohvik`` and ``hohvik_column`` in
+       macro/. The data column has an RBL port so that the column testbench can reach the
+       bitline. LE runs past every column and returns from beyond the far one as LE_FAR.
      - signoff lists leaf blocks only, and the testbenches include these levels.
