@@ -3,7 +3,8 @@
 The operations are found from the input pins alone: a write on each rising WE, a read on each
 rising RE while WE is low, and a read on each address change while RE is high and WE is low.
 Each write stores the word on D. Each read must leave that word on Q before the next operation,
-and during each operation exactly the addressed wordline of its kind may rise.
+during each operation exactly the addressed wordline of its kind may rise, and ACK must toggle
+exactly once between the operation's start and the next start.
 """
 
 import argparse
@@ -17,6 +18,8 @@ ROWS = 16
 BITS = 16
 MERGE_NS = 0.5   # address bits that cross within this window are one change
 SAMPLE_BEFORE_NS = 0.1
+ACK_LOW = 0.3    # ACK toggles are counted with hysteresis, as fractions of VDD
+ACK_HIGH = 0.7
 
 
 class CheckError(Exception):
@@ -62,6 +65,49 @@ def crossings(time, wave, level):
     return found
 
 
+def toggles(time, wave, low, high):
+    """Times of the 50% crossing of every pass through both levels, either way.
+
+    A runt that turns back between the levels is no toggle.
+    """
+    middle = (low + high) / 2
+    state = None
+    crossed = None
+    found = []
+    for i, value in enumerate(wave):
+        if i and (wave[i - 1] - middle) * (value - middle) < 0:
+            crossed = float(time[i - 1] + (middle - wave[i - 1]) * (time[i] - time[i - 1])
+                            / (value - wave[i - 1]))
+        if value >= high and state != 1:
+            if state is not None:
+                found.append(crossed)
+            state = 1
+        elif value <= low and state != 0:
+            if state is not None:
+                found.append(crossed)
+            state = 0
+    return found
+
+
+def ack_check(time, ack, operations, vdd):
+    """ACK toggles of each operation between its start and the next start.
+
+    Returns the number of operations without exactly one toggle, and the longest
+    delay from a start to its toggle.
+    """
+    edges = toggles(time, ack, ACK_LOW * vdd, ACK_HIGH * vdd)
+    errors = 0
+    delays = []
+    for index, (start, _, _) in enumerate(operations):
+        end = operations[index + 1][0] if index + 1 < len(operations) else float("inf")
+        own = [t for t in edges if start <= t < end]
+        if len(own) == 1:
+            delays.append(own[0] - start)
+        else:
+            errors += 1
+    return errors, (max(delays) if delays else None)
+
+
 def value_at(time, wave, at):
     return float(np.interp(at, time, wave))
 
@@ -102,7 +148,7 @@ def find_operations(waves, threshold):
 
 def check(waves):
     """Returns the figures of one macro run."""
-    for name in ["time", "vdd_macro", "re", "we"] + [f"a{b}" for b in range(4)] \
+    for name in ["time", "vdd_macro", "re", "we", "ack"] + [f"a{b}" for b in range(4)] \
             + [f"d{b}" for b in range(BITS)] + [f"q{b}" for b in range(BITS)] \
             + [f"rwl{r}" for r in range(ROWS)] + [f"wwl{r}" for r in range(ROWS)]:
         if name not in waves:
@@ -152,6 +198,9 @@ def check(waves):
                 moved = [t for t, _ in crossings(time, q, threshold) if start <= t <= sample]
                 access.append(moved[-1] - start)
 
+    supply = float(waves["vdd_macro"][-1])
+    ack_errors, ack_delay = ack_check(time, waves["ack"], operations, supply)
+
     return {
         "operations": len(operations),
         "reads": sum(1 for op in operations if op[1] == "read"),
@@ -159,8 +208,10 @@ def check(waves):
         "data_errors": bit_errors,
         "wordline_errors": wordline_errors,
         "unwritten_reads": unwritten_reads,
-        "bit_errors": bit_errors + wordline_errors + unwritten_reads,
+        "ack_errors": ack_errors,
+        "bit_errors": bit_errors + wordline_errors + unwritten_reads + ack_errors,
         "read_access_ns": max(access) * 1e9 if access else None,
+        "ack_ns": ack_delay * 1e9 if ack_delay is not None else None,
     }
 
 
@@ -169,6 +220,8 @@ def main(argv=None):
     parser.add_argument("--file", default="macro_waves.txt")
     parser.add_argument("--writes", type=int, required=True, help="writes the bench makes")
     parser.add_argument("--reads", type=int, required=True, help="reads the bench makes")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit non-zero on any error, for a bench whose own figure is not the error count")
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -181,9 +234,14 @@ def main(argv=None):
     except CheckError as error:
         print(f"macro_check: {error}", file=sys.stderr)
         return 2
-    for name in ("operations", "data_errors", "wordline_errors", "unwritten_reads", "bit_errors"):
+    for name in ("operations", "data_errors", "wordline_errors", "unwritten_reads", "ack_errors", "bit_errors"):
         print(f"{name} = {figures[name]}")
     print(f"read_access_ns = {figures['read_access_ns']:.4f}")
+    if figures["ack_ns"] is not None:
+        print(f"ack_ns = {figures['ack_ns']:.4f}")
+    if args.strict and figures["bit_errors"]:
+        print(f"macro_check: {figures['bit_errors']} errors in the run", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -19,10 +19,14 @@ def digital(time, changes, initial=0):
     return wave
 
 
-def synthetic(read_delays_ns, *, stored=None, wrong_bit=None, alias_row=None):
+ACK_TIMES = (15e-9, 25e-9, 35e-9, 45e-9)
+
+
+def synthetic(read_delays_ns, *, stored=None, wrong_bit=None, alias_row=None, ack_times=ACK_TIMES):
     """Two writes (words 0x5555 at 0, 0xAAAA at 1), then reads of 0 and 1.
 
-    read_delays_ns gives, for each read, the delay from its start edge to Q at 50%.
+    The operations start at 10.5, 20.5, 30.5 and 40.5 ns. read_delays_ns gives, for
+    each read, the delay from its start edge to Q at 50%, and ACK toggles at ack_times.
     """
     stored = stored or {0: 0x5555, 1: 0xAAAA}
     time = np.arange(0, 80e-9, STEP)
@@ -54,6 +58,7 @@ def synthetic(read_delays_ns, *, stored=None, wrong_bit=None, alias_row=None):
     waves["rwl1"] = digital(time, [(41.5e-9, 1), (43e-9, 0)])
     if alias_row is not None:
         waves[f"rwl{alias_row}"] = digital(time, [(41.5e-9, 1), (43e-9, 0)])
+    waves["ack"] = digital(time, [(at, (index + 1) % 2) for index, at in enumerate(ack_times)])
     return waves, starts
 
 
@@ -87,6 +92,94 @@ def test_second_raised_wordline_is_counted():
     assert figures["bit_errors"] == 1
 
 
+# ACK
+
+def test_ack_delay_is_reported():
+    waves, _ = synthetic([3.0, 4.0], ack_times=(15e-9, 27e-9, 35e-9, 45e-9))
+    figures = macro_check.check(waves)
+    assert figures["ack_errors"] == 0
+    # Both edges are 50 ps ramps, so 50% to 50% is 27 ns less 20.5 ns.
+    assert figures["ack_ns"] == pytest.approx(6.5, abs=0.01)
+
+
+def test_missing_ack_toggle_is_counted():
+    waves, _ = synthetic([3.0, 4.0], ack_times=(15e-9, 35e-9, 45e-9))
+    figures = macro_check.check(waves)
+    assert figures["data_errors"] == 0
+    assert figures["ack_errors"] == 1
+    assert figures["bit_errors"] == 1
+
+
+def test_double_ack_toggle_is_counted():
+    waves, _ = synthetic([3.0, 4.0], ack_times=(15e-9, 25e-9, 27e-9, 29e-9, 35e-9, 45e-9))
+    figures = macro_check.check(waves)
+    assert figures["ack_errors"] == 1
+    assert figures["bit_errors"] == 1
+
+
+def test_ack_after_next_start_is_counted():
+    # The second write's toggle comes at 31 ns, after the read started at 30.5 ns.
+    waves, _ = synthetic([3.0, 4.0], ack_times=(15e-9, 31e-9, 35e-9, 45e-9))
+    figures = macro_check.check(waves)
+    assert figures["ack_errors"] == 2
+
+
+def test_ack_runt_is_no_toggle():
+    waves, _ = synthetic([3.0, 4.0], ack_times=(15e-9, 35e-9, 45e-9))
+    time = waves["time"]
+    runt = (time > 25e-9) & (time < 26e-9)
+    waves["ack"][runt] = 0.55 * VDD
+    assert macro_check.check(waves)["ack_errors"] == 1
+
+
+def test_missing_ack_fails():
+    waves, _ = synthetic([3.0, 4.0])
+    del waves["ack"]
+    with pytest.raises(macro_check.CheckError, match="no ack"):
+        macro_check.check(waves)
+
+
+# DEAD MACRO
+
+def dead_macro():
+    """The pins of the energy bench's first two accesses, with a macro that never responds."""
+    waves, _ = synthetic([3.0, 4.0])
+    time = waves["time"]
+    for b in range(16):
+        waves[f"q{b}"] = np.zeros_like(time)
+    for row in range(16):
+        waves[f"rwl{row}"] = np.zeros_like(time)
+        waves[f"wwl{row}"] = np.zeros_like(time)
+    waves["ack"] = np.zeros_like(time)
+    return waves
+
+
+def write_waves(folder, waves):
+    names = list(waves)
+    data = np.column_stack([waves[n] for n in names])
+    header = " ".join(n if n == "time" else f"v(xdut.{n})" for n in names)
+    np.savetxt(folder / "macro_waves.txt", data, header=header, comments="")
+
+
+def test_dead_macro_is_counted():
+    figures = macro_check.check(dead_macro())
+    assert figures["ack_errors"] == 4
+    assert figures["wordline_errors"] == 4
+    assert figures["data_errors"] > 0
+
+
+def test_dead_macro_fails_strict_check(tmp_path, monkeypatch):
+    write_waves(tmp_path, dead_macro())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert macro_check.main(["--writes", "2", "--reads", "2", "--strict"]) != 0
+
+
+def test_live_macro_passes_strict_check(tmp_path, monkeypatch):
+    write_waves(tmp_path, synthetic([3.0, 4.0])[0])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert macro_check.main(["--writes", "2", "--reads", "2", "--strict"]) == 0
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(macro_check.CheckError):
         macro_check.read_waves(tmp_path / "absent.txt")
@@ -107,11 +200,7 @@ def test_missing_column_fails():
 
 
 def test_main_fails_on_wrong_operation_count(tmp_path, monkeypatch):
-    waves, _ = synthetic([3.0, 4.0])
-    names = list(waves)
-    data = np.column_stack([waves[n] for n in names])
-    header = " ".join(n if n == "time" else f"v(xdut.{n})" for n in names)
-    np.savetxt(tmp_path / "macro_waves.txt", data, header=header, comments="")
+    write_waves(tmp_path, synthetic([3.0, 4.0])[0])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert macro_check.main(["--writes", "2", "--reads", "2"]) == 0
     assert macro_check.main(["--writes", "16", "--reads", "16"]) == 2
