@@ -2,6 +2,7 @@ Hohvik bitcell write margin
 
 .option reltol=1e-4
 
+.param side=0
 .csparam supply={vdd}
 .csparam stop={6n + vdd*1u}
 
@@ -17,15 +18,16 @@ CWWL wwl 0 15f
 CRWL rwl 0 15f
 
 * BITLINES
-* WBLB starts low to write Q=1, then is held high. WBL falls at 1 mV/ns, slow
-* enough that the cell follows it statically, and the state is carried from
-* the write instead of relying on DC continuation across the fold.
-VWBLB wblb_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-XWBLB wblb wblb_in vdd 0 sg13g2_inv_1
-CWBLB wblb 0 10f
-VWBL wbl_source 0 pwl(0 {vdd} 5n {vdd} {5n + vdd*1u} 0)
+* Side 0 writes Q=1 with a low pulse on WBLB, holds WBLB high and sweeps WBL
+* down. Side 1 is the mirror image. The sweep falls at 1 mV/ns, slow enough that
+* the cell follows it statically, and the state is carried from the write
+* instead of relying on DC continuation across the fold.
+VWBL wbl_source 0 pwl(0 {side==1 ? 0 : vdd} 2n {side==1 ? 0 : vdd} 2.1n {vdd} 5n {vdd} {5n + vdd*1u} {side==0 ? 0 : vdd})
+VWBLB wblb_source 0 pwl(0 {side==0 ? 0 : vdd} 2n {side==0 ? 0 : vdd} 2.1n {vdd} 5n {vdd} {5n + vdd*1u} {side==1 ? 0 : vdd})
 RWBL wbl_source wbl 120
+RWBLB wblb_source wblb 120
 CWBL wbl 0 10f
+CWBLB wblb 0 10f
 
 * CELL AND READ PORT
 XCELL wwl rwl wbl wblb rbl vdd 0 bitcell
@@ -36,8 +38,16 @@ CRBL rbl 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* WBL SIDE
 tran 0.2n $&stop 0 1n
-wrdata write_sweep.txt v(wbl) v(xcell.q) v(xcell.qb)
+wrdata write_sweep_wbl.txt v(vdd) v(wbl) v(xcell.q) v(xcell.qb)
+
+* WBLB SIDE
+alterparam side=1
+reset
+tran 0.2n $&stop 0 1n
+wrdata write_sweep_wblb.txt v(vdd) v(wblb) v(xcell.qb) v(xcell.q)
 .endc
 
 .end

@@ -63,33 +63,90 @@ def test_mismatched_lengths():
         write_trip.write_trip_voltage(bitline, q[:-1], qb)
 
 
+# FLIP BEFORE THE SWEEP
+
+def held_then_swept(flip_time, points=2001):
+    """5 ns at VDD with WWL high, then WBL falling at 1 mV/ns, and a flip at flip_time."""
+    time = np.linspace(0.0, 905e-9, points)
+    bitline = np.where(time < 5e-9, VDD, VDD - (time - 5e-9) * 1e6)
+    q = VDD / 2 + VDD / 2 * np.tanh((flip_time - time) / 0.2e-9)
+    return time, bitline, q, VDD - q, np.full_like(time, VDD)
+
+
+def test_flip_before_sweep_rejected():
+    # The cell flips at 2.5 ns with both bitlines at VDD, which read as 900 mV before.
+    time, bitline, q, qb, vdd = held_then_swept(2.5e-9)
+    assert write_trip.write_trip_voltage(bitline, q, qb) == pytest.approx(0.9, abs=1e-3)
+    with pytest.raises(write_trip.WriteTripError, match="before the sweep starts"):
+        write_trip.write_trip_voltage(bitline, q, qb, time, vdd)
+
+
+def test_flip_near_vdd_rejected():
+    # A dip at 1 ns starts the sweep early, then the cell flips 5 mV below VDD.
+    time, bitline, q, qb, vdd = held_then_swept(10e-9)
+    bitline[(time > 1e-9) & (time < 2e-9)] = VDD - 0.05
+    with pytest.raises(write_trip.WriteTripError, match="within 10 mV of VDD"):
+        write_trip.write_trip_voltage(bitline, q, qb, time, vdd)
+
+
+def test_flip_in_sweep_accepted():
+    time, bitline, q, qb, vdd = held_then_swept(5e-9 + 663e-9)
+    assert write_trip.write_trip_voltage(bitline, q, qb, time, vdd) == pytest.approx(0.237, abs=2e-3)
+
+
+# WORSE SIDE
+
+@pytest.mark.parametrize("wbl, wblb", [(0.2075, 0.2087), (0.2087, 0.2075)])
+def test_worse_side_in_both_orders(wbl, wblb):
+    side, trip = write_trip.worse_side({"wbl": wbl, "wblb": wblb})
+    assert trip == pytest.approx(0.2075)
+    assert side == ("wbl" if wbl < wblb else "wblb")
+
+
+def test_no_side_fails():
+    with pytest.raises(write_trip.WriteTripError):
+        write_trip.worse_side({})
+
+
 # FILES
 
-def test_main_prints_margin(tmp_path, capsys):
-    bitline, q, qb = sweep(0.237)
-    time = np.arange(bitline.size) * 1e-9
-    lines = [" time v(wbl) v(xcell.q) v(xcell.qb)"]
-    lines += [f"{t:.6e} {b:.6e} {x:.6e} {y:.6e}" for t, b, x, y in zip(time, bitline, q, qb)]
-    path = tmp_path / write_trip.SWEEP_FILE
+def write_sweep(path, flip):
+    """A record as benches/write.sp writes it: time, VDD, bitline, falling node, other node."""
+    time, bitline, q, qb, vdd = held_then_swept(5e-9 + (VDD - flip) * 1e-6)
+    lines = [" time v(vdd) v(wbl) v(xcell.q) v(xcell.qb)"]
+    lines += [f"{t:.6e} {s:.6e} {b:.6e} {x:.6e} {y:.6e}" for t, s, b, x, y in zip(time, vdd, bitline, q, qb)]
     path.write_text("\n".join(lines) + "\n")
-    assert write_trip.main([str(path)]) == 0
-    out = capsys.readouterr().out.strip()
-    assert out.startswith("write_margin_mv = ")
-    assert float(out.split("=")[1]) == pytest.approx(237.0, abs=2.0)
 
 
-def test_signoff_dir(tmp_path, monkeypatch, capsys):
-    bitline, q, qb = sweep(0.150)
-    path = tmp_path / write_trip.SWEEP_FILE
-    path.write_text("".join(f"{i}e-9 {b} {x} {y}\n" for i, (b, x, y) in enumerate(zip(bitline, q, qb))))
+@pytest.mark.parametrize("wbl, wblb", [(0.237, 0.301), (0.301, 0.237)])
+def test_main_prints_worse_side(tmp_path, monkeypatch, capsys, wbl, wblb):
+    write_sweep(tmp_path / "write_sweep_wbl.txt", wbl)
+    write_sweep(tmp_path / "write_sweep_wblb.txt", wblb)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert write_trip.main([]) == 0
-    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(150.0, abs=2.0)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["write_margin_mv"]) == pytest.approx(237.0, abs=2.0)
+    assert float(figures["write_margin_wbl_mv"]) == pytest.approx(wbl * 1e3, abs=2.0)
+    assert float(figures["write_margin_wblb_mv"]) == pytest.approx(wblb * 1e3, abs=2.0)
+
+
+def test_one_side_missing_fails(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "write_sweep_wbl.txt", 0.237)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert write_trip.main([]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_early_flip_file_fails(tmp_path, capsys):
+    path = tmp_path / "write_sweep_wbl.txt"
+    write_sweep(path, VDD)
+    assert write_trip.main([str(path)]) == 1
+    assert "before the sweep starts" in capsys.readouterr().err
 
 
 def test_never_flips_file_fails(tmp_path, capsys):
     path = tmp_path / "held.txt"
-    path.write_text("".join(f"{i}e-9 {0.9 - 0.001 * i} 0.85 0.05\n" for i in range(901)))
+    path.write_text("".join(f"{i}e-9 0.9 {0.9 - 0.001 * i} 0.85 0.05\n" for i in range(901)))
     assert write_trip.main([str(path)]) == 1
     assert "never flips" in capsys.readouterr().err
 
@@ -104,10 +161,10 @@ def test_garbled_file_fails(capsys):
     assert "write_garbled.txt:4" in capsys.readouterr().err
 
 
-def test_three_columns_fail(tmp_path):
-    path = tmp_path / "three.txt"
-    path.write_text("".join(f"{i}e-9 0.9 0.85\n" for i in range(20)))
-    with pytest.raises(write_trip.WriteTripError, match="expected 4 finite values"):
+def test_four_columns_fail(tmp_path):
+    path = tmp_path / "four.txt"
+    path.write_text("".join(f"{i}e-9 0.9 0.9 0.85\n" for i in range(20)))
+    with pytest.raises(write_trip.WriteTripError, match="expected 5 finite values"):
         write_trip.read_sweep(path)
 
 
