@@ -89,22 +89,29 @@ def toggles(time, wave, low, high):
     return found
 
 
-def ack_check(time, ack, operations, vdd):
+def ack_check(time, ack, we, operations, vdd):
     """ACK toggles of each operation between its start and the next start.
 
-    Returns the number of operations without exactly one toggle, and the longest
-    delay from a start to its toggle.
+    A write's toggle must also come before WE falls, since the port rules keep WE
+    high until ACK. Returns the number of operations that break either rule, and
+    the longest delay from a start to its toggle.
     """
     edges = toggles(time, ack, ACK_LOW * vdd, ACK_HIGH * vdd)
+    we_falls = [t for t, direction in crossings(time, we, vdd / 2) if direction < 0]
     errors = 0
     delays = []
-    for index, (start, _, _) in enumerate(operations):
+    for index, (start, kind, _) in enumerate(operations):
         end = operations[index + 1][0] if index + 1 < len(operations) else float("inf")
         own = [t for t in edges if start <= t < end]
-        if len(own) == 1:
-            delays.append(own[0] - start)
-        else:
+        if len(own) != 1:
             errors += 1
+            continue
+        if kind == "write":
+            fall = next((t for t in we_falls if t > start), float("inf"))
+            if own[0] > fall:
+                errors += 1
+                continue
+        delays.append(own[0] - start)
     return errors, (max(delays) if delays else None)
 
 
@@ -199,7 +206,7 @@ def check(waves):
                 access.append(moved[-1] - start)
 
     supply = float(waves["vdd_macro"][-1])
-    ack_errors, ack_delay = ack_check(time, waves["ack"], operations, supply)
+    ack_errors, ack_delay = ack_check(time, waves["ack"], waves["we"], operations, supply)
 
     return {
         "operations": len(operations),

@@ -95,10 +95,10 @@ def test_second_raised_wordline_is_counted():
 # ACK
 
 def test_ack_delay_is_reported():
-    waves, _ = synthetic([3.0, 4.0], ack_times=(15e-9, 27e-9, 35e-9, 45e-9))
+    waves, _ = synthetic([3.0, 4.0], ack_times=(15e-9, 24e-9, 37e-9, 45e-9))
     figures = macro_check.check(waves)
     assert figures["ack_errors"] == 0
-    # Both edges are 50 ps ramps, so 50% to 50% is 27 ns less 20.5 ns.
+    # Both edges are 50 ps ramps, so 50% to 50% is 37 ns less 30.5 ns.
     assert figures["ack_ns"] == pytest.approx(6.5, abs=0.01)
 
 
@@ -122,6 +122,13 @@ def test_ack_after_next_start_is_counted():
     waves, _ = synthetic([3.0, 4.0], ack_times=(15e-9, 31e-9, 35e-9, 45e-9))
     figures = macro_check.check(waves)
     assert figures["ack_errors"] == 2
+
+
+def test_ack_after_we_falls_is_counted():
+    # WE of the first write falls at 15 ns, and its toggle comes at 16 ns.
+    waves, _ = synthetic([3.0, 4.0], ack_times=(16e-9, 25e-9, 35e-9, 45e-9))
+    figures = macro_check.check(waves)
+    assert figures["ack_errors"] == 1
 
 
 def test_ack_runt_is_no_toggle():
