@@ -54,18 +54,20 @@ Xload_q open_q q vdd_io 0 sg13g2_buf_1
 Xload_ack open_ack ack vdd_io 0 sg13g2_buf_1
 
 * TRIP POINT FIXTURE
-* After the reads a kit NMOS pass device joins the bitline to a source that
-* falls from VDD to 0.4 V below ground in 40 ns and rises back in another 40 ns,
-* so the trip point of the column's own sensing inverter is found in the same run
-* with the same mismatch draw. The pass device must overcome the precharge device,
-* which stays on while the macro is idle, so the bitline lags the source and crosses
-* the trip point faster than the source moves. The sensing node lags by as much on
-* the way down as on the way up, so the mean of the two crossings is taken.
-* The 1 um device adds 0.65 fF of drain to the bitline during the reads.
-Vsrc_force src_force 0 PWL(0 0 {tramp-5n} 0 {tramp-5n+tedge} {vdd})
-Xdrive_force force_on src_force vdd_io 0 sg13g2_buf_2
-Vforce rbl_force 0 PWL(0 0 5n 0 45n {vdd} {tramp} {vdd} {tramp+40n} -0.4 {tramp+80n} {vdd})
-XFORCE rbl force_on rbl_force 0 sg13_lv_nmos w=1u l=0.13u
+* After the reads a kit 3.3 V NMOS joins the bitline to a source that falls from
+* VDD to 0 V in 40 ns and rises back in another 40 ns, so the trip point of the
+* column's own sensing inverter is found in the same run with the same mismatch
+* draw. Its gate is driven to 3.3 V, so it stays in its linear region against the
+* precharge device, which is on while the macro is idle, and the bitline follows
+* the source. A core device with its gate at VDD saturates there instead, and the
+* bitline then snaps through the trip point. The sensing inverter lags the source by
+* tens of mV at ss_cold, about as much on the way down as on the way up, so the
+* mean of the two crossings is taken. Off during the reads, the device adds about
+* 0.7 fF of drain to the bitline.
+Vforce_gate force_gate 0 PWL(0 0 {tramp-5n} 0 {tramp-4n} 3.3)
+Rforce_gate force_gate force_on 1k
+Vforce rbl_force 0 PWL(0 0 5n 0 45n {vdd} {tramp} {vdd} {tramp+40n} 0 {tramp+80n} {vdd})
+XFORCE rbl force_on rbl_force 0 sg13_hv_nmos w=1u l=0.45u
 
 * TIME GRID
 * Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 100 ps
