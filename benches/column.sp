@@ -2,7 +2,7 @@ Hohvik column testbench: read margins at the SEN edge, latched word, trip point 
 
 .include ../macro/hohvik_column.spice
 
-.param cyc={vdd < 1.0 ? 18n : 8n}
+.param cyc={vdd < 1.0 ? 18n : vdd < 1.26 ? 8n : 6n}
 .param tedge=100p
 .param tsetup=0.5n
 .param t0=60n
