@@ -1,5 +1,20 @@
 .include data_column.spice
 
+* LATCH ENABLE LOAD OF AN ABSENT COLUMN
+* The devices of sense_latch that LE and its complement reach, with the nodes that an idle
+* latch holds at VDD (HOLD, SO_B and FEED_P) tied there. Its bitline sits precharged, so
+* those nodes do not move. LE at the far column moved by under 1 ps against 15 whole latches
+* (column testbench at tt, nominal, schematic), at two thirds of their CPU time.
+.subckt absent_latch LE VDD VSS
+XPE le_b LE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as XPE of sense_latch
+XNE le_b LE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as XNE of sense_latch
+XNT VDD LE VDD VSS sg13_lv_nmos w=0.4u l=0.13u $ as XNT, HOLD and SO_B held at VDD
+XPT VDD le_b VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ as XPT, HOLD and SO_B held at VDD
+XPF2 VDD LE VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ as XPF2, HOLD and FEED_P held at VDD
+XNF2 VDD le_b feed_n VSS sg13_lv_nmos w=0.15u l=0.13u $ as XNF2, HOLD held at VDD
+XNF1 feed_n VSS VSS VSS sg13_lv_nmos w=0.15u l=0.5u $ as XNF1, off while HOLD_B is low
+.ends absent_latch
+
 * One data column beside the replica, with the control and two row paths. Row 0 is
 * the measured row. The other 15 cells of the column share the wordlines of row 1,
 * so one write sets them all.
@@ -63,22 +78,21 @@ Rle_far le15 le_far 192
 Cle_far le_far VSS 13.06f
 
 * ABSENT LATCHES
-* Their bitlines sit precharged, so each latch loads LE exactly as an idle column does.
-XLATCH0 VDD le0 idle_q0 VDD VSS sense_latch
-XLATCH1 VDD le1 idle_q1 VDD VSS sense_latch
-XLATCH2 VDD le2 idle_q2 VDD VSS sense_latch
-XLATCH3 VDD le3 idle_q3 VDD VSS sense_latch
-XLATCH4 VDD le4 idle_q4 VDD VSS sense_latch
-XLATCH5 VDD le5 idle_q5 VDD VSS sense_latch
-XLATCH6 VDD le6 idle_q6 VDD VSS sense_latch
-XLATCH7 VDD le7 idle_q7 VDD VSS sense_latch
-XLATCH8 VDD le8 idle_q8 VDD VSS sense_latch
-XLATCH9 VDD le9 idle_q9 VDD VSS sense_latch
-XLATCH10 VDD le10 idle_q10 VDD VSS sense_latch
-XLATCH11 VDD le11 idle_q11 VDD VSS sense_latch
-XLATCH12 VDD le12 idle_q12 VDD VSS sense_latch
-XLATCH13 VDD le13 idle_q13 VDD VSS sense_latch
-XLATCH14 VDD le14 idle_q14 VDD VSS sense_latch
+XLATCH0 le0 VDD VSS absent_latch
+XLATCH1 le1 VDD VSS absent_latch
+XLATCH2 le2 VDD VSS absent_latch
+XLATCH3 le3 VDD VSS absent_latch
+XLATCH4 le4 VDD VSS absent_latch
+XLATCH5 le5 VDD VSS absent_latch
+XLATCH6 le6 VDD VSS absent_latch
+XLATCH7 le7 VDD VSS absent_latch
+XLATCH8 le8 VDD VSS absent_latch
+XLATCH9 le9 VDD VSS absent_latch
+XLATCH10 le10 VDD VSS absent_latch
+XLATCH11 le11 VDD VSS absent_latch
+XLATCH12 le12 VDD VSS absent_latch
+XLATCH13 le13 VDD VSS absent_latch
+XLATCH14 le14 VDD VSS absent_latch
 
 * ROWS
 * Row 0 carries the gates of the 15 absent cells: 0.75 um on RWL (1.28 fF) and
