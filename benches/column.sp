@@ -5,7 +5,9 @@ Hohvik column testbench: read margins at the SEN edge, latched word, trip point 
 .param cyc={vdd < 1.0 ? 18n : vdd < 1.26 ? 8n : 6n}
 .param tedge=100p
 .param tsetup=0.5n
-.param t0=60n
+* The first operation waits for the power-on signal, which released up to 17 ns after
+* the supply ramp in the column testbench at ss_cold (seed 7) and lost a first write at 60 ns.
+.param t0=80n
 .param tramp={t0+6*cyc+5n}
 .param tstop={tramp+82n}
 .csparam thigh={t0+3*cyc}
