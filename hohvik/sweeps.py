@@ -40,9 +40,10 @@ def plan():
     sweeps.append(("skew_ff_hot", [CROSSING_MAIN, "skew", "--corner", "ff_hot"], "skew"))
     for strength in ("100", "60", "45", "30", "25"):
         for tmargin in ("0", "1"):
+            patch = [] if strength == "100" else ["--patch", f"sweeps/patches/read_stack_{strength}.patch"]
             sweeps.append((f"screen_{strength}_tmargin{tmargin}",
-                           ["--patch", f"sweeps/patches/read_stack_{strength}.patch", MAIN, "column",
-                            "--corner", "ss_cold", "--samples", "0", "--at", f"tmargin={tmargin}"], "column"))
+                           patch + [MAIN, "column", "--corner", "ss_cold", "--samples", "0",
+                                    "--at", f"tmargin={tmargin}"], "column"))
     return sweeps
 
 
@@ -176,6 +177,8 @@ def main(argv=None):
     parser.add_argument("--report", default="doc/sweeps.rst")
     parser.add_argument("--cores", type=int, default=4)
     parser.add_argument("--only", help="run the sweeps whose names start with this")
+    parser.add_argument("--collect", action="store_true",
+                        help="run nothing, summarise the run folders already under --out")
     args = parser.parse_args(argv)
 
     out_root = pathlib.Path(args.out)
@@ -184,7 +187,7 @@ def main(argv=None):
     for name, arguments, bench in plan():
         if args.only and not name.startswith(args.only):
             continue
-        folder = run_one(name, arguments, out_root, args.cores)
+        folder = out_root / name if args.collect else run_one(name, arguments, out_root, args.cores)
         try:
             runs = collect(folder, bench)
         except SweepError as error:
@@ -192,7 +195,8 @@ def main(argv=None):
             continue
         rows, failed = summarise(name, runs)
         sections.append((rows, failed, name))
-    command = "python3 -m hohvik.sweeps" + (f" --only {args.only}" if args.only else "")
+    command = "python3 -m hohvik.sweeps" + (f" --only {args.only}" if args.only else "") + \
+        (" --collect" if args.collect else "")
     write_report(args.report, sections, command)
     return 0
 
