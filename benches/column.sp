@@ -5,6 +5,7 @@ Hohvik column testbench: read margins at the SEN edge, latched word, trip point 
 .param cyc={vdd < 1.0 ? 18n : vdd < 1.26 ? 8n : 6n}
 .param tedge=100p
 .param tsetup=0.5n
+.param tmargin=0
 * The first operation waits for the power-on signal, which released up to 17 ns after
 * the supply ramp in the column testbench at ss_cold (seed 7) and lost a first write at 60 ns.
 .param t0=80n
@@ -37,6 +38,7 @@ Vsrc_d src_d 0 PULSE(0 {vdd} {t0-tsetup} {tedge} {tedge} {2*cyc-tedge} {4*cyc} 2
 Vsrc_we src_we 0 PULSE(0 {vdd} {t0+tsetup} {tedge} {tedge} {cyc-2*tsetup-tedge} {2*cyc} 3)
 Vsrc_re src_re 0 PULSE(0 {vdd} {t0+cyc+tsetup} {tedge} {tedge} {cyc-2*tsetup-tedge} {2*cyc} 3)
 Vsrc_low src_low 0 0
+Vsrc_tmargin src_tmargin 0 {tmargin*vdd}
 
 * KIT DRIVERS
 Xdrive_a0 a0 src_a0 vdd_io 0 sg13g2_buf_2
@@ -46,7 +48,7 @@ Xdrive_a3 a3 src_low vdd_io 0 sg13g2_buf_2
 Xdrive_re re src_re vdd_io 0 sg13g2_buf_2
 Xdrive_we we src_we vdd_io 0 sg13g2_buf_2
 Xdrive_d d src_d vdd_io 0 sg13g2_buf_2
-Xdrive_tmargin tmargin src_low vdd_io 0 sg13g2_buf_2
+Xdrive_tmargin tmargin src_tmargin vdd_io 0 sg13g2_buf_2
 
 * MACRO SLICE
 Xdut a0 a1 a2 a3 d q re we tmargin ack rbl vdd_macro 0 hohvik_column
