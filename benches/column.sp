@@ -2,6 +2,10 @@ Hohvik column testbench: read margins at the SEN edge, latched word, trip point 
 
 .include ../macro/hohvik_column.spice
 
+* With the default charge tolerance of 10 fC, more than most nodes here hold, the step control
+* strides through edges, and rare mismatch draws then stop with "timestep too small".
+.option chgtol=1e-15
+
 .param cyc={vdd < 1.0 ? 18n : vdd < 1.26 ? 8n : 6n}
 .param tedge=100p
 .param tsetup=0.5n
