@@ -70,12 +70,14 @@ Xload_ack open_ack ack vdd_io 0 sg13g2_buf_1
 * the source. A core device with its gate at VDD saturates there instead, and the
 * bitline then snaps through the trip point. The sensing inverter lags the source by
 * tens of mV at ss_cold, about as much on the way down as on the way up, so the
-* mean of the two crossings is taken. Off during the reads, the device adds about
-* 0.7 fF of drain to the bitline.
+* mean of the two crossings is taken. It is 3 um wide because at ff_hot a 1 um device
+* could not pull the bitline through the trip point against the precharge. Off during
+* the reads, it adds about 2 fF of drain to the bitline, which lowers the low margin
+* (536 against 564 mV at tt), so the testbench errs on the safe side.
 Vforce_gate force_gate 0 PWL(0 0 {tramp-5n} 0 {tramp-4n} 3.3)
 Rforce_gate force_gate force_on 1k
 Vforce rbl_force 0 PWL(0 0 5n 0 45n {vdd} {tramp} {vdd} {tramp+40n} 0 {tramp+80n} {vdd})
-XFORCE rbl force_on rbl_force 0 sg13_hv_nmos w=1u l=0.45u
+XFORCE rbl force_on rbl_force 0 sg13_hv_nmos w=3u l=0.45u
 
 * TIME GRID
 * Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 100 ps
