@@ -104,6 +104,10 @@ cores.
   and rejected steps), then shorten it as the plan foresees: fewer saved nodes and a cycle time
   of its own. The function and read_access rows stay in signoff/pending until ss_cold has its
   figures.
+- Cause found later: the sparse solver's pivot order, chosen at the all-zero starting point, had
+  408,476 fill-ins at ss_cold against 13,094 at tt (finding R14 of the review).
+- Fix: ``pivtol=1e-25`` in the spice options. The ss_cold macro run then takes 11.7 CPU-minutes
+  (``signoff sim`` of the macro bench at ss_cold, pattern 0, schematic).
 
 Time step collapse in rare mismatch draws
 -----------------------------------------
@@ -126,6 +130,17 @@ one fs_hot write-margin run, on the wordline node at the moment the cell flipped
   so that change was not kept. The next step is to find which device of the input stage the
   Newton iteration fails on. read_margin_low and read_margin_high stay in signoff/pending until
   every run finishes.
+- Cause found later: ngspice judges each step's truncation error against ``chgtol``, 10 fC by
+  default, which is more charge than almost every node here holds, so it strides through edges.
+  In ss_cold sample 26 the last steps were 346, 314 and 370 ps while ACK went from 0.09 to 0.84 V
+  in a single step, and the run then collapsed. Raising ``itl4`` to 100 left the run identical
+  (same failure time, 7,250 iterations), so the step was cut by the truncation test and not by
+  Newton failures, and removing ``pivtol`` changed nothing. Dropping ``abstol`` and ``vntol``
+  only moved the failure (it cured sf_cold sample 8 and broke sample 5).
+- Fix: ``chgtol=1e-15`` in the column testbench, where the collapses were seen. All 30 runs
+  finished at sf_cold with seed 1 and at ss_cold with seed 7 (``signoff sim`` of the column bench,
+  schematic). It costs 1.7 times the iterations of a column run. The other testbenches keep the
+  default, because it costs 2.3 times the CPU on the energy run and no collapse was seen there.
 
 LE pulse delay that does not track the latch
 --------------------------------------------
@@ -234,3 +249,62 @@ ss_cold, 0.23 ns (replica bench, extracted, ``signoff sim signoff/replica.toml r
 - Fix: not built. TMARGIN would also have to shorten a fixed part of the path, for example by
   tapping the dummy wordline earlier or bypassing a SEN buffer. The screen stays listed in
   signoff/pending.
+
+Trip point through a kit device
+-------------------------------
+
+A core NMOS pass device in place of the ideal switch read the trip point 25 mV low at tt (649.7
+against 676.8 mV extrapolated from ideal-switch ramps of 40 and 80 ns, hand reruns of the column
+deck, nominal, schematic). On the falling ramp alone, even the ideal switch read 366.4 mV at
+ss_cold sample 1, against 389.6 mV on a 160 ns ramp.
+
+- Cause: the precharge device stays on while idle and is saturated near the trip point. A pass
+  device with its gate at VDD saturates too, so the bitline snaps through the trip point, and the
+  weak sensing inverter lags any edge.
+- Fix: a 3.3 V kit NMOS with its gate driven to 3.3 V stays linear and follows the ramp (367.4 and
+  477.4 mV against 366.4 and 479.3 mV for the switch). The testbench takes the mean of the falling
+  and the rising crossing, within 8 mV of the 160 ns value. The first cut read the trip point on
+  the falling ramp only, about 45 mV low at ss_cold, so its high margins were about 45 mV high.
+- At ff_hot a 1 um device could not pull the bitline through the trip point against the
+  precharge, and the run gave no trip point. The device is now 3 um wide. Its drain adds about
+  2 fF to the bitline and lowers the low margin from 564 to 536 mV at tt (column bench, nominal,
+  schematic), on the safe side.
+
+Bitline read at the SEN edge
+----------------------------
+
+Without the 100 ps breakpoints the low bitline at SEN read 86.8 mV instead of 36.9 mV (column deck
+at tt, nominal, schematic), far more than the 1 mV allowed, so the time grid stays.
+
+Write enable released before ACK
+--------------------------------
+
+At 0.9 V the cycle was 14 ns with WE high for 10.5 ns, while ACK came 13.06 ns after a start at
+ss_cold (macro testbench, pattern 0, schematic), so WE fell before the write had ended.
+
+- Fix: ACK is now checked, and the cycle is 1 ns plus 1.25 times the worst start to ACK, rounded up
+  to the next ns: 18, 8 and 6 ns at 0.9, 1.2 and 1.32 V.
+
+First write lost at power-up
+----------------------------
+
+In 4 of 30 column runs at ss_cold (seed 7) the power-on signal released at up to 62.4 ns, after
+the first write had started at 60 ns, and the write was lost. The latch row caught it.
+
+- Fix: the first operation of every testbench starts at 80 ns, 35 ns after the supply ramp ends.
+  The datasheet must give this wait.
+
+Write margin of the QB side
+---------------------------
+
+At sf_cold the worst of 50 samples was 208.75 mV on WBL and 184.31 mV on WBLB (sample 22), so the
+first cut, which swept only WBL, read the margin 24 mV high.
+
+- Fix: both sides are swept in turn and the worse is kept, and a flip before the sweep is rejected.
+
+Latch enable load in the column testbench
+-----------------------------------------
+
+Fifteen whole latches on LE raised a column run from 20.2 to 30.0 CPU-seconds. Seven LE-side
+devices per absent column, with their held nodes tied to VDD, moved LE at the far column by under
+1 ps (column bench at tt, schematic) and cost 26.9 instead of 37.4 CPU-seconds.
