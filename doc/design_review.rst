@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by readers who had only the specification and the plan.
-A second reading of the plan added four cases (S1 to S4). The table keeps each failing case,
+A second reading of the plan added four cases (S1 to S4). The first transistor cut was then
+reviewed as a whole circuit (R11 to R23), and the revised timing plan once more (R24 to R28). The table keeps each failing case,
 its severity, the fix as built, and the test or run that covers it. Where a part is not built
 yet, the row says which later part will cover it, and signoff/pending lists that part.
 
@@ -19,11 +20,9 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - Read margin at ss_cold over 30 samples. The bitline at SEN has 30 to 40 mV of sigma, so a
        50 mV allowance fails near 2.5 sigma.
      - serious
-     - Read stack 0.6 um wide (14 mV threshold sigma), four replica stacks averaged, and a
-       7 by 7 um MIM capacitor on the replica bitline. The first cut keeps the replica slow, so
-       a discharging data bitline is within about 40 mV of ground at the SEN edge (column bench,
-       run B of the README, schematic) and the low
-       margin is set by the trip point. The capacitance is not yet trimmed for access time.
+     - Read stack 0.6 um wide (14 mV threshold sigma) and four replica stacks averaged. The
+       replica's load is set on its extracted layout for about 330 mV of nominal low margin at
+       sf_cold and ss_cold, 150 mV plus four sigma of the measured spread (see R12).
      - read_margin_low and read_margin_high at five corners with 30 samples (column bench).
        The 300-sample run of ``make sweeps`` is not built yet.
    * - R2
@@ -47,8 +46,9 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - serious
      - A write starts only on WE's rising edge. The transition detector gives no pulse for an
        address change while WE is high, and A and D must be stable while WE is high.
-     - Not covered yet. The address-skew run of ``make sweeps`` and the datasheet's input timing
-       table are still to come (pending: datasheet).
+     - The address-skew read of ``make sweeps`` (benches/skew.sp, 0.4 ns of skew at ff_hot).
+       It is built but has not been run on the final tree (pending: sweeps), and the datasheet's
+       input timing table is still to come (pending: datasheet).
    * - R5
      - A late read at ss_cold looks finished to the BIST, so a stuck-at cell is reported at the
        wrong address.
@@ -114,3 +114,116 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - ACK's initial level is documented as arbitrary. The sequencer must sample the
        synchronised level before its first operation.
      - Not built yet (pending: march_sequencer), whose bench must start with ACK at 0 and at 1.
+   * - R11
+     - The latch stayed open about 2.3 ns after SEN at ss_cold, so a cell with a third of its read
+       current still read right with TMARGIN high.
+     - serious
+     - LE is a short pulse formed from SEN's rising edge in timing_control, and the register reset
+       follows the end of LE_FAR.
+     - latch row and read-margin rows (column bench, 30 samples at five corners). The TMARGIN
+       screen of ``make sweeps`` (doc/sweeps.rst).
+   * - R12
+     - The replica fired 2.3 to 2.9 times later than a data bitline reached the trip point, and
+       its MIM capacitor moved with the capacitor corner.
+     - serious
+     - The MIM capacitor is gone. The replica bitline carries 38 stack positions of junction and
+       drawn wire (4 ON, 4 TMARGIN, 30 OFF), and the dummy wordline driver matches a data wordline
+       driver. The counts were set on the extracted layout.
+     - read_margin_low and read_margin_high (column bench with the extracted replica), the
+       passives-against-transistors crossings of ``make sweeps``.
+   * - R13
+     - RWEN hung at half the supply for about 15 ns during the ramp, with set and reset both high.
+     - serious
+     - A power-on cell (power_on) holds the register reset until the supply is up, and a SEN
+       level resets a register that landed set while the replica bitline is still low.
+     - powerup row (project row, 30 samples at five corners, 40 ns and 10 us ramps).
+   * - R14
+     - Both ss_cold macro runs stopped at 60 minutes in the sparse solver's fill-in.
+     - serious
+     - ``pivtol=1e-25`` in the spice options.
+     - function and read_access at ss_cold in CI.
+   * - R15
+     - The energy bench could not fail: a dead macro drew almost nothing.
+     - serious
+     - The energy bench's post script checks every word read and one ACK toggle per operation.
+     - access_energy row, tests/test_macro_check.py (a dead macro's waveform fails).
+   * - R16
+     - The write-trip extractor took a flip before the sweep as the best cell.
+     - serious
+     - A flip before the sweep starts, or with the bitline above VDD less 10 mV, is rejected.
+     - write_margin row, tests/test_write_trip.py.
+   * - R17
+     - ACK was never checked, so a dropped write or a runt ACK went unseen.
+     - serious
+     - The macro check counts exactly one ACK toggle per operation, each before the next start,
+       into bit_errors. The cycle time comes from the measured start-to-ACK time.
+     - function rows, tests/test_macro_check.py.
+   * - R18
+     - Rare column runs stopped with "timestep too small" at the end of the supply ramp.
+     - minor
+     - The cause is ngspice's charge tolerance (10 fC by default), which let the step control
+       stride through edges. The column testbench sets ``chgtol=1e-15``.
+     - read-margin and latch rows (every one of the 150 column runs must give a figure).
+   * - R19
+     - The trip point was found through an ideal switch on the read bitline.
+     - minor
+     - A kit 3.3 V NMOS, its gate driven to 3.3 V, joins the bitline to a falling and rising
+       ramp after the reads, and the mean of the two crossings is the trip point.
+     - read-margin rows (column bench).
+   * - R20
+     - The write bench swept only the Q side.
+     - minor
+     - Each write bitline is swept in turn and the worse trip is printed.
+     - write_margin row, tests/test_write_trip.py.
+   * - R21
+     - The transition pulse was 1.56 to 1.79 ns at ss_cold against a 0.78 ns decoder.
+     - minor
+     - The pulse device is 2.4 um long instead of 3.4 um. The pulse is 0.65 to 1.24 ns and
+       covers the decoder by 2.0 times at ss_cold and 4.9 times at ff_hot (benches/address_pulse.sp,
+       schematic, nominal), so a read absorbs 0.65 ns of address skew.
+     - function and read_access rows, the address-skew run of ``make sweeps``.
+   * - R22
+     - A high read bitline sits 46 to 66 mV above VDD at SEN, kicked by PRE_B and RWL.
+     - minor
+     - None. The kick is part of the high bitline the latch sees. Coupling between neighbouring
+       bitlines is not modelled.
+     - read_margin_high (column bench).
+   * - R23
+     - The wordline load per absent cell was 1.0 fF instead of 1.36 fF.
+     - minor
+     - The column assembly carries 1.36 fF per absent cell on the write wordline and 1.28 fF on
+       the read wordline, and the gates of the absent columns on PRE_B, WEN and LE.
+     - read-margin and latch rows (column bench).
+   * - R24
+     - On a write LE stays low, so a reset from LE_FAR alone never ends a write.
+     - serious
+     - On a write the register resets from the end of the pulse inside timing_control.
+     - function rows (macro bench, 16 writes a run).
+   * - R25
+     - On a slow ramp SEN never makes an edge, so a register that lands set locks the macro.
+     - serious
+     - The power-on signal needs both the supply level and a ramp delay before it releases the
+       register reset and the replica precharge.
+     - powerup row at the 10 us ramp.
+   * - R26
+     - The CPU budget did not close: 271 to 293 CPU-minutes before the smaller benches.
+     - serious
+     - ``pivtol=1e-25``, the macro cycle from the measured ACK, and lumped wire loads. The
+       budget is still missed, mostly by the column runs (pending: ci_cost).
+     - The cost table of doc/cpu_time.rst from the CI run.
+   * - R27
+     - A pulse just long enough on nominal devices leaves the far latch holding the old word in
+       about half of the mismatch samples.
+     - serious
+     - The LE pulse is the far latch's capture time plus four sigma, from a latch-capture bench
+       (benches/latch_capture.sp), through a delay that copies the latch's capture path.
+     - latch row (column bench, LE out to the far column and back, 30 samples at five corners).
+       One of 79 draws at ss_cold in a stopped 300-sample run latched the old word
+       (pending: le_pulse_capture).
+   * - R28
+     - The latch samples about 0.8 ns after SEN, so TMARGIN gets the same grace.
+     - medium
+     - Not met. TMARGIN moves SEN 0.23 ns at ss_cold, against about 0.85 ns needed (see
+       doc/design_notes.rst). A cell with 30% of its read current reads right with TMARGIN low
+       and fails with it high at ss_cold (one screen run, column bench, schematic).
+     - The TMARGIN screen of ``make sweeps``. Listed in signoff/pending (tmargin_screen).
