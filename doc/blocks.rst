@@ -11,10 +11,18 @@ The leaf blocks follow the plan's block table. These ports and structures differ
      - As built
      - Why
    * - timing_control
-     - Gains an output RST that resets the enable register. Its ports are RWEN ATD WE SEN
-       LE_FAR DWL_FAR RD_EN WR_EN DWL_EN PRE_B WEN LE RST ACK VDD VSS.
-     - The reset comes from LE_FAR on a read and from SEN on a write, through four delay
-       stages, and the plan's table had no port for it.
+     - Gains an output RST that resets the enable register and an input POR from the power-on
+       cell. Its ports are RWEN ATD WE SEN LE_FAR DWL_FAR POR RD_EN WR_EN DWL_EN PRE_B WEN LE RST
+       ACK VDD VSS.
+     - LE is a pulse from SEN, as long as a copy of the far latch's capture path plus margin. The
+       reset is a level: POR, or the delayed SEN with LE and LE_FAR both low, so a read resets
+       after the end of LE_FAR and a write at the end of the pulse. The plan's table had no port
+       for either.
+   * - power_on
+     - A new leaf with ports POR VDD VSS: a diode-drop supply detector and a ramp delay, both of
+       which must be met before POR falls.
+     - The enable register must come up idle from any ramp, and on a slow ramp SEN makes no edge
+       that would reset it.
    * - sense_latch
      - Has no LE_OUT. Its ports are RBL LE Q VDD VSS. LE is one net across the 16 columns, and
        the timing control reads it back from beyond the far column as LE_FAR.
@@ -24,12 +32,14 @@ The leaf blocks follow the plan's block table. These ports and structures differ
      - Predecodes with NOR2 gates on true and complement address lines, then a NAND2 and an
        inverter per row.
      - One stage fewer than NAND2 and inverter predecoders. A to DEC takes 0.78 ns at ss_cold
-       in a standalone decoder testbench (schematic, not kept in the repository),
-       inside the 1.4 ns transition pulse there.
+       in a standalone decoder testbench (schematic, not kept in the repository). The transition
+       pulse covers it by 2.0 times at ss_cold and 4.9 times at ff_hot (benches/address_pulse.sp,
+       schematic, nominal devices, decoder delay measured from the address pin).
    * - replica_column
-     - Four replica stacks, four TMARGIN stacks and 24 off stacks on the replica bitline in two
-       columns, with a dummy stack at each end of each column, the dummy wordline driver with 16
-       read-port gate loads, a 4 um precharge PMOS, and a copy of the data sensing inverter.
+     - Four replica stacks, four TMARGIN stacks and 30 off stacks on the replica bitline in two
+       columns, with a dummy stack at each end of each column, the dummy wordline driver (sized as
+       a data wordline driver) with 16 read-port gate loads, a 4 um precharge PMOS, and a copy of
+       the data sensing inverter.
        Drawn by layout/replica_column.py and simulated from its extraction (see Replica column layout).
      - The stacks sit at bit-cell pitch so that the replica bitline has a data bitline's
        junctions, wire and leakage. Its load has no capacitor, so it tracks a data bitline
