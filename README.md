@@ -37,7 +37,47 @@ corners. Every other block is simulated from its schematic with estimated wire l
 
 ## Results
 
-RESULTS_TABLE
+Run C is the whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) of 2026-12-22,
+`signoff run signoff/hohvik.toml` on the schematics with the replica column extracted from its
+layout (capacitance only). It ended SIGNOFF FAIL because three macro runs and one power-up run
+stopped with "timestep too small" and gave no figure. Those rows are now in `signoff/pending`.
+The replica's own row is from `signoff run signoff/replica.toml` on the same tree.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt, both patterns | met |
+| function | 0 bits | 0 bits in the 7 runs that finished | ss_cold pattern 0 and sf_cold have no figure | pending |
+| read_access (extracted replica) | 8 ns | 5.44 ns | ss_cold pattern 1 | pending (3 runs without a figure) |
+| read_margin_low | 150 mV | 193.7 mV | sf_cold sample 28, all 150 runs | met |
+| read_margin_high | 150 mV | 457.9 mV | fs_hot sample 17, all 150 runs | met |
+| hold_snm | 150 mV | 297.2 mV | ff_hot sample 29 | met |
+| write_margin | 100 mV | 184.31 mV | sf_cold sample 22, WBLB side | met |
+| standby_leakage | 0.5 uA | 0.080 uA | tt | met |
+| access_energy | 2.5 pJ | 1.634 pJ | tt, every word and ACK checked | met |
+| standby_leakage_hot (stretch) | 15 uA | 7.68 uA | ff_hot | met |
+| read_access_typical_0v9 (stretch) | 5 ns | 3.80 ns | tt, 0.9 V | met |
+| latch (project row) | 0 reads | 0 | all 150 column runs | met |
+| powerup (project row) | 30 ns | 0.005 ns in 299 runs | ss_cold 10 us sample 16 has no figure | pending |
+| replica sen_delay (replica configuration, extracted) | 2.5 ns | 1.558 ns | ss_cold | met |
+| model_agreement, bist rows | | no bench yet | | pending |
+
+Per corner (run C; access and ACK from the macro testbench, margins worst of 30 samples of the
+column testbench, both with the extracted replica):
+
+| Corner | Read access | Start to ACK | Low margin | High margin |
+|---|---|---|---|---|
+| tt | 1.95 ns | 4.26 ns | 486.8 mV | 568.2 mV |
+| ss_cold | 5.44 ns (pattern 1) | 11.96 ns | 260.6 mV | 507.2 mV |
+| ff_hot | 1.58 ns | 3.38 ns | 503.8 mV | 496.9 mV |
+| sf_cold | no figure | no figure | 193.7 mV | 463.9 mV |
+| fs_hot | 3.85 ns | 8.28 ns | 335.1 mV | 457.9 mV |
+
+Run C took 48.5 minutes of wall time and 356.8 CPU-minutes on 8 cores, against a budget of 200
+CPU-minutes (doc/cpu_time.rst has each testbench). The first cut's figures (runs A and B) are in
+doc/design_notes.rst where they mattered.
+
+Only `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet, and the parts
+of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Ports
 
@@ -63,15 +103,16 @@ The port rules that the testbenches keep:
 - The first operation starts at least 35 ns after the supply is up, because the power-on signal
   released up to 17 ns after the ramp in the column testbench at ss_cold.
 
-| Supply | Cycle time (start to start) | From the worst start to ACK |
+| Supply | Cycle time (start to start) | Worst start to ACK in run C |
 |---|---|---|
-| 0.9 V | 18 ns | 13.06 ns at ss_cold |
-| 1.2 V | 8 ns | 4.87 ns at tt |
-| 1.32 V | 6 ns | 3.98 ns at ff_hot |
+| 0.9 V | 18 ns | 11.96 ns (ss_cold), 8.31 ns (tt) |
+| 1.2 V | 8 ns | 4.26 ns (tt) |
+| 1.32 V | 6 ns | 3.38 ns (ff_hot) |
 
-The cycle is 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at that
-supply (macro testbench, schematic with the extracted replica, hand runs of `signoff sim` before
-the CI run). A read absorbs up to 0.65 ns of address skew, the transition pulse width at ff_hot
+The cycle was set as 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at
+that supply, measured with `signoff sim` of the macro testbench before the LE pulse was added
+(13.06, 4.87 and 3.98 ns), so run C's ACK comes with more room. A read absorbs up to 0.65 ns of
+address skew, the transition pulse width at ff_hot
 (benches/address_pulse.sp, schematic, nominal devices).
 
 ## Use
