@@ -141,16 +141,22 @@ def run_patched(name, patch, arguments, out_root, cores):
     return out
 
 
-def write_report(path, sections, command):
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
+def write_report(path, sections, command, not_run=()):
     lines = [
         ".. Written by hohvik/sweeps.py (make sweeps). Rerun it to renew the figures.",
         "",
         "Sweeps outside CI",
         "=================",
         "",
-        f"Run: ``{command}`` on {datetime.date.today().isoformat()}, schematic netlists with the",
-        "replica column extracted from its layout. Every figure is the worse one over the runs of",
-        "its sweep. A run that gave no figure is listed as failed.",
+        f"Summarised by ``{command}`` on {datetime.date.today().isoformat()} at commit {commit()}, from",
+        "the run folders of ``make sweeps`` (schematic netlists with the replica column extracted",
+        "from its layout; the crossings and the screen on nominal devices). Every figure is the",
+        "worse one over the runs of its sweep. A run that gave no figure is listed as failed.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -168,6 +174,8 @@ def write_report(path, sections, command):
         failures += [f"- {name}: {run}" for run in failed]
     lines += ["", "Failed runs", "-----------", ""]
     lines += failures or ["None."]
+    lines += ["", "Not run", "-------", ""]
+    lines += [f"- {name}" for name in not_run] or ["None."]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -184,20 +192,21 @@ def main(argv=None):
     out_root = pathlib.Path(args.out)
     out_root.mkdir(parents=True, exist_ok=True)
     sections = []
+    not_run = []
     for name, arguments, bench in plan():
         if args.only and not name.startswith(args.only):
             continue
         folder = out_root / name if args.collect else run_one(name, arguments, out_root, args.cores)
         try:
             runs = collect(folder, bench)
-        except SweepError as error:
-            sections.append(([(name, "(no run)", "", str(error), "0")], [name], name))
+        except SweepError:
+            not_run.append(name)
             continue
         rows, failed = summarise(name, runs)
         sections.append((rows, failed, name))
     command = "python3 -m hohvik.sweeps" + (f" --only {args.only}" if args.only else "") + \
         (" --collect" if args.collect else "")
-    write_report(args.report, sections, command)
+    write_report(args.report, sections, command, not_run)
     return 0
 
 
