@@ -246,6 +246,11 @@ ss_cold, 0.23 ns (replica bench, extracted, ``signoff sim signoff/replica.toml r
   climb into the columns, the sensing inverter on a slow input and the SEN buffers, and none of
   that depends on the stack count. Even infinitely many TMARGIN stacks would move SEN by less than
   0.46 ns.
+- Screen (doc/sweeps.rst, column bench at ss_cold, nominal devices, one cell's read stack
+  narrowed by a patch): with TMARGIN low the cell at 60% of its read current still reads right
+  with 73 mV of margin at SEN, and reads start to fail at 30%. With TMARGIN high the nominal cell
+  passes (229 mV) and the first failure is at 45%. A cell between about 50% and 75% of its read
+  current has 0 to 150 mV of margin and passes the screen.
 - Fix: not built. TMARGIN would also have to shorten a fixed part of the path, for example by
   tapping the dummy wordline earlier or bypassing a SEN buffer. The screen stays listed in
   signoff/pending.

@@ -224,6 +224,6 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - The latch samples about 0.8 ns after SEN, so TMARGIN gets the same grace.
      - medium
      - Not met. TMARGIN moves SEN 0.23 ns at ss_cold, against about 0.85 ns needed (see
-       doc/design_notes.rst). A cell with 30% of its read current reads right with TMARGIN low
-       and fails with it high at ss_cold (one screen run, column bench, schematic).
+       doc/design_notes.rst). In the screen at ss_cold TMARGIN high first fails a cell at 45% of
+       its read current, while a cell at 60% has only 73 mV of margin (doc/sweeps.rst).
      - The TMARGIN screen of ``make sweeps``. Listed in signoff/pending (tmargin_screen).
