@@ -37,11 +37,13 @@ corners. Every other block is simulated from its schematic with estimated wire l
 
 ## Results
 
-Run C is the whole CI run (`bash .ci/run` in a fresh clone with an empty HOME) of 2026-12-22,
-`signoff run signoff/hohvik.toml` on the schematics with the replica column extracted from its
-layout (capacitance only). It ended SIGNOFF FAIL because three macro runs and one power-up run
-stopped with "timestep too small" and gave no figure. Those rows are now in `signoff/pending`.
-The replica's own row is from `signoff run signoff/replica.toml` on the same tree.
+Run D is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
+c8d3414) of 2026-12-22: `signoff run` of signoff/hohvik.toml on the schematics with the replica
+column extracted from its layout (capacitance only), then of signoff/replica.toml. It ended
+SIGNOFF OPEN for hohvik, with every failure on the pending list, and SIGNOFF PASS for the replica.
+Three macro runs and one power-up run stopped with "timestep too small" and gave no figure, and
+those rows are in `signoff/pending`. Run C, the CI run before it on the same netlists, gave the
+same figures.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -58,10 +60,10 @@ The replica's own row is from `signoff run signoff/replica.toml` on the same tre
 | read_access_typical_0v9 (stretch) | 5 ns | 3.80 ns | tt, 0.9 V | met |
 | latch (project row) | 0 reads | 0 | all 150 column runs | met |
 | powerup (project row) | 30 ns | 0.005 ns in 299 runs | ss_cold 10 us sample 16 has no figure | pending |
-| replica sen_delay (replica configuration, extracted) | 2.5 ns | 1.558 ns | ss_cold | met |
+| replica sen_delay (replica configuration, extracted) | 2.5 ns | 1.558 ns | ss_cold, DRC, LVS and the layout fault passed | met |
 | model_agreement, bist rows | | no bench yet | | pending |
 
-Per corner (run C; access and ACK from the macro testbench, margins worst of 30 samples of the
+Per corner (run D; access and ACK from the macro testbench, margins worst of 30 samples of the
 column testbench, both with the extracted replica):
 
 | Corner | Read access | Start to ACK | Low margin | High margin |
@@ -72,7 +74,7 @@ column testbench, both with the extracted replica):
 | sf_cold | no figure | no figure | 193.7 mV | 463.9 mV |
 | fs_hot | 3.85 ns | 8.28 ns | 335.1 mV | 457.9 mV |
 
-Run C took 48.5 minutes of wall time and 356.8 CPU-minutes on 8 cores, against a budget of 200
+Run D took 47.3 minutes of wall time and 329.8 CPU-minutes on 8 cores, against a budget of 200
 CPU-minutes (doc/cpu_time.rst has each testbench). The first cut's figures (runs A and B) are in
 doc/design_notes.rst where they mattered.
 
@@ -103,7 +105,7 @@ The port rules that the testbenches keep:
 - The first operation starts at least 35 ns after the supply is up, because the power-on signal
   released up to 17 ns after the ramp in the column testbench at ss_cold.
 
-| Supply | Cycle time (start to start) | Worst start to ACK in run C |
+| Supply | Cycle time (start to start) | Worst start to ACK in run D |
 |---|---|---|
 | 0.9 V | 18 ns | 11.96 ns (ss_cold), 8.31 ns (tt) |
 | 1.2 V | 8 ns | 4.26 ns (tt) |
@@ -111,7 +113,7 @@ The port rules that the testbenches keep:
 
 The cycle was set as 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at
 that supply, measured with `signoff sim` of the macro testbench before the LE pulse was added
-(13.06, 4.87 and 3.98 ns), so run C's ACK comes with more room. A read absorbs up to 0.65 ns of
+(13.06, 4.87 and 3.98 ns), so run D's ACK comes with more room. A read absorbs up to 0.65 ns of
 address skew, the transition pulse width at ff_hot
 (benches/address_pulse.sp, schematic, nominal devices).
 
