@@ -5,8 +5,8 @@ Hohvik macro testbench: write then read all 16 words
 .param pattern=0
 * The cycle is 1 ns of setup and hold around WE plus 1.25 times the longest start
 * to ACK at the slowest corner of each supply. The macro testbench at pattern 0
-* (signoff sim, schematic, 18 ns and 8 ns cycles) measured 13.06 ns at ss_cold,
-* 4.87 ns at tt and 3.95 ns at ff_hot.
+* (signoff sim, schematic, 18 ns and 8 ns cycles, before the LE pulse was added)
+* measured 13.06 ns at ss_cold, 4.87 ns at tt and 3.95 ns at ff_hot.
 .param cyc={vdd < 1.0 ? 18n : vdd < 1.26 ? 8n : 6n}
 .param tedge=100p
 .param tsetup=0.5n

@@ -47,7 +47,8 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/replica.toml`` on the extracted layout
-(capacitance only, no mismatch) with 4 ON, 4 TMARGIN and 30 OFF stacks. DRC found no error in the
+(capacitance only, no mismatch) with 4 ON, 4 TMARGIN and 30 OFF stacks, run on the committed
+layout before CI. CI run D repeated the row (1.558 ns at ss_cold) with SIGNOFF PASS. DRC found no error in the
 kit's deck, LVS matched, and the planted fault (the TMARGIN stacks' gates drawn onto the dummy
 wordline) was caught by LVS. The cell is 8,987 um2, most of which is the empty corner between the
 dummy row and the stack columns. ``signoff extract`` gives 29.2 fF on the replica bitline and
