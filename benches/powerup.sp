@@ -32,10 +32,11 @@ XDECODE a0 a1 a2 a3 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec1
 XREPLICA dwl_en pre_b tmargin sen dwl_far vdd_macro 0 replica_column
 
 * CONTROL WIRES
-* The macro's lumped wire loads, with the 16 columns' inputs on LE, PRE_B and WEN.
-Cle le 0 58.11f
-Cpre_b pre_b 0 45.87f
-Cwen wen 0 45.06f
+* The macro's lumped wire loads, with the 16 columns' gates at 1.7 fF per um: 1.0 um on LE
+* (1.70 fF), 2.0 um on PRE_B (3.40 fF) and 0.9 um on WEN (1.53 fF) per column.
+Cle le 0 53.31f
+Cpre_b pre_b 0 68.27f
+Cwen wen 0 37.54f
 Csen sen 0 13.06f
 Cdwl_far dwl_far 0 13.06f
 Crd_en rd_en 0 8.16f
@@ -49,7 +50,8 @@ Vgrid grid 0 PWL(0 0 {0.9*ramp} 0 {0.9*ramp+0.1n} 1m)
 Rgrid grid 0 1k
 
 * ROWS
-* Sixteen wordline drivers load the enables. Each wordline carries its wire and one row of gates.
+* Sixteen wordline drivers load the enables. Each wordline carries its wire and the gates of
+* its 16 cells: 0.75 um on RWL (1.28 fF) and 0.8 um on WWL (1.36 fF) each.
 XWL0 dec0 rd_en wr_en rwl0 wwl0 vdd_macro 0 wordline_driver
 XWL1 dec1 rd_en wr_en rwl1 wwl1 vdd_macro 0 wordline_driver
 XWL2 dec2 rd_en wr_en rwl2 wwl2 vdd_macro 0 wordline_driver
@@ -66,38 +68,38 @@ XWL12 dec12 rd_en wr_en rwl12 wwl12 vdd_macro 0 wordline_driver
 XWL13 dec13 rd_en wr_en rwl13 wwl13 vdd_macro 0 wordline_driver
 XWL14 dec14 rd_en wr_en rwl14 wwl14 vdd_macro 0 wordline_driver
 XWL15 dec15 rd_en wr_en rwl15 wwl15 vdd_macro 0 wordline_driver
-Crwl0 rwl0 0 32.26f
-Cwwl0 wwl0 0 29.06f
-Crwl1 rwl1 0 32.26f
-Cwwl1 wwl1 0 29.06f
-Crwl2 rwl2 0 32.26f
-Cwwl2 wwl2 0 29.06f
-Crwl3 rwl3 0 32.26f
-Cwwl3 wwl3 0 29.06f
-Crwl4 rwl4 0 32.26f
-Cwwl4 wwl4 0 29.06f
-Crwl5 rwl5 0 32.26f
-Cwwl5 wwl5 0 29.06f
-Crwl6 rwl6 0 32.26f
-Cwwl6 wwl6 0 29.06f
-Crwl7 rwl7 0 32.26f
-Cwwl7 wwl7 0 29.06f
-Crwl8 rwl8 0 32.26f
-Cwwl8 wwl8 0 29.06f
-Crwl9 rwl9 0 32.26f
-Cwwl9 wwl9 0 29.06f
-Crwl10 rwl10 0 32.26f
-Cwwl10 wwl10 0 29.06f
-Crwl11 rwl11 0 32.26f
-Cwwl11 wwl11 0 29.06f
-Crwl12 rwl12 0 32.26f
-Cwwl12 wwl12 0 29.06f
-Crwl13 rwl13 0 32.26f
-Cwwl13 wwl13 0 29.06f
-Crwl14 rwl14 0 32.26f
-Cwwl14 wwl14 0 29.06f
-Crwl15 rwl15 0 32.26f
-Cwwl15 wwl15 0 29.06f
+Crwl0 rwl0 0 33.54f
+Cwwl0 wwl0 0 34.82f
+Crwl1 rwl1 0 33.54f
+Cwwl1 wwl1 0 34.82f
+Crwl2 rwl2 0 33.54f
+Cwwl2 wwl2 0 34.82f
+Crwl3 rwl3 0 33.54f
+Cwwl3 wwl3 0 34.82f
+Crwl4 rwl4 0 33.54f
+Cwwl4 wwl4 0 34.82f
+Crwl5 rwl5 0 33.54f
+Cwwl5 wwl5 0 34.82f
+Crwl6 rwl6 0 33.54f
+Cwwl6 wwl6 0 34.82f
+Crwl7 rwl7 0 33.54f
+Cwwl7 wwl7 0 34.82f
+Crwl8 rwl8 0 33.54f
+Cwwl8 wwl8 0 34.82f
+Crwl9 rwl9 0 33.54f
+Cwwl9 wwl9 0 34.82f
+Crwl10 rwl10 0 33.54f
+Cwwl10 wwl10 0 34.82f
+Crwl11 rwl11 0 33.54f
+Cwwl11 wwl11 0 34.82f
+Crwl12 rwl12 0 33.54f
+Cwwl12 wwl12 0 34.82f
+Crwl13 rwl13 0 33.54f
+Cwwl13 wwl13 0 34.82f
+Crwl14 rwl14 0 33.54f
+Cwwl14 wwl14 0 34.82f
+Crwl15 rwl15 0 33.54f
+Cwwl15 wwl15 0 34.82f
 
 * With steps of 1/100 of the ramp, 9 of 30 ss_cold draws stopped on the 10 us ramp with "timestep
 * too small" on a kit input buffer at about 0.5 V of supply (signoff sim of this testbench at

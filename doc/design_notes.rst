@@ -313,3 +313,15 @@ Latch enable load in the column testbench
 Fifteen whole latches on LE raised a column run from 20.2 to 30.0 CPU-seconds. Seven LE-side
 devices per absent column, with their held nodes tied to VDD, moved LE at the far column by under
 1 ps (column bench at tt, schematic) and cost 26.9 instead of 37.4 CPU-seconds.
+
+Power-up testbench loads from the first-cut figures
+---------------------------------------------------
+
+The power-up testbench loaded each wordline and the LE, PRE_B and WEN wires with the first cut's
+1.0 to 2.0 fF per absent gate, not the 1.7 fF per um of gate that the column assembly uses
+(finding R23). PRE_B had 45.87 fF instead of 68.27 fF.
+
+- Fix: the loads follow the per-um figure. All 300 runs (``signoff sim`` of the power-up bench,
+  five corners, 30 samples, both ramps) still settle within 0.005 ns. One run at ss_cold on the
+  10 us ramp still stops with "timestep too small", sample 11 instead of sample 16, so the
+  time-step collapse of that deck does not depend on these loads.

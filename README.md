@@ -43,7 +43,9 @@ column extracted from its layout (capacitance only), then of signoff/replica.tom
 SIGNOFF OPEN for hohvik, with every failure on the pending list, and SIGNOFF PASS for the replica.
 Three macro runs and one power-up run stopped with "timestep too small" and gave no figure, and
 those rows are in `signoff/pending`. Run C, the CI run before it on the same netlists, gave the
-same figures.
+same figures. After run D the power-up testbench's wordline and enable loads were brought to the
+1.7 fF per um of gate that the column assembly uses. A `signoff sim` of all 300 power-up runs
+then gave the same 0.005 ns, with sample 11 instead of 16 stopping at ss_cold on the 10 us ramp.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -59,7 +61,7 @@ same figures.
 | standby_leakage_hot (stretch) | 15 uA | 7.68 uA | ff_hot | met |
 | read_access_typical_0v9 (stretch) | 5 ns | 3.80 ns | tt, 0.9 V | met |
 | latch (project row) | 0 reads | 0 | all 150 column runs | met |
-| powerup (project row) | 30 ns | 0.005 ns in 299 runs | ss_cold 10 us sample 16 has no figure | pending |
+| powerup (project row) | 30 ns | 0.005 ns in 299 runs | ss_cold 10 us sample 16 has no figure (sample 11 after the load fix below) | pending |
 | replica sen_delay (replica configuration, extracted) | 2.5 ns | 1.558 ns | ss_cold, DRC, LVS and the layout fault passed | met |
 | model_agreement, bist rows | | no bench yet | | pending |
 
