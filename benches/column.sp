@@ -80,11 +80,14 @@ Vforce rbl_force 0 PWL(0 0 5n 0 45n {vdd} {tramp} {vdd} {tramp+40n} 0 {tramp+80n
 XFORCE rbl force_on rbl_force 0 sg13_hv_nmos w=3u l=0.45u
 
 * TIME GRID
-* Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 100 ps
-* through both measured reads, so the bitline at the SEN edge is not read off a
-* coarse step (without them it read 50 mV higher at tt).
-Vgrid_high grid_high 0 PULSE(0 1m {t0+3*cyc} 100p 100p 100p 400p {floor(cyc/800p)})
-Vgrid_low grid_low 0 PULSE(0 1m {t0+5*cyc} 100p 100p 100p 400p {floor(cyc/800p)})
+* Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 100 ps from
+* 1 ns into each measured read to about 1.5 ns past the latest SEN edge seen (4.4 ns into
+* the read at ss_cold, 2.1 ns at tt), so the bitline at the SEN edge is not read off a
+* coarse step. Without them the low margin came out 10 mV smaller at tt. Each breakpoint
+* restarts the integration at first order, so every ns of grid costs about 50 points.
+.param ngrid={vdd < 1.0 ? 13 : 6}
+Vgrid_high grid_high 0 PULSE(0 1m {t0+3*cyc+1n} 100p 100p 100p 400p {ngrid})
+Vgrid_low grid_low 0 PULSE(0 1m {t0+5*cyc+1n} 100p 100p 100p 400p {ngrid})
 Rgrid_high grid_high 0 1k
 Rgrid_low grid_low 0 1k
 
