@@ -27,7 +27,7 @@ XWEN WEN wenb VDD VSS tc_drive
 * leaves out the latch's output stage, which trims the pulse to the far latch's capture time plus
 * four sigma of its spread.
 XSD sen_d SEN VDD VSS tc_capture
-XSLB sen_lateb SEN sen_d VDD VSS tc_nand2
+XSLB sen_lateb SEN sen_d VDD VSS tc_end_nand
 XSL sen_late sen_lateb VDD VSS tc_inv
 
 * LATCH ENABLE
@@ -132,24 +132,31 @@ XPC p2 C VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series
 .ends tc_nor3
 
 .subckt tc_capture Y A VDD VSS
-XPS so_b A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's sense buffer
-XNS so_b A VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ the latch's sense buffer
-XNT hold VDD so_b VSS sg13_lv_nmos w=0.4u l=0.13u $ the latch's transmission gate, held open
-XPT hold VSS so_b VDD sg13_lv_pmos w=0.4u l=0.13u $ the latch's transmission gate, held open
-XPI Y hold VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ the latch's keeper inverter
-XNI Y hold VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ the latch's keeper inverter
+XPS so_b A VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ the latch's sense buffer
+XNS so_b A VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ the latch's sense buffer
+XNT hold VDD so_b VSS sg13_lv_nmos w=0.6u l=0.13u $ the latch's transmission gate, held open
+XPT hold VSS so_b VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's transmission gate, held open
+XPI Y hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's keeper inverter
+XNI Y hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the latch's keeper inverter
 .ends tc_capture
 
+.subckt tc_end_nand Y A B VDD VSS
+XNA Y A n1 VSS sg13_lv_nmos w=1.8u l=0.13u $ two in series, drives the wide pulse-end PMOS
+XNB n1 B VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ two in series, drives the wide pulse-end PMOS
+XPA Y A VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ one PMOS of a pair
+XPB Y B VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ one PMOS of a pair
+.ends tc_end_nand
+
 .subckt tc_le_nand Y A B C VDD VSS
-XNA Y A n1 VSS sg13_lv_nmos w=1.8u l=0.13u $ three in series, wide for the LE rise after SEN
-XNB n1 B n2 VSS sg13_lv_nmos w=1.8u l=0.13u $ three in series, wide for the LE rise after SEN
-XNC n2 C VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ three in series, wide for the LE rise after SEN
+XNA Y A n1 VSS sg13_lv_nmos w=3.6u l=0.13u $ three in series, wide for the LE rise after SEN
+XNB n1 B n2 VSS sg13_lv_nmos w=3.6u l=0.13u $ three in series, wide for the LE rise after SEN
+XNC n2 C VSS VSS sg13_lv_nmos w=3.6u l=0.13u $ three in series, wide for the LE rise after SEN
 XPA Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ ends the pulse, one of three
-XPB Y B VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ ends the pulse, one of three
+XPB Y B VDD VDD sg13_lv_pmos w=3.6u l=0.13u $ ends the pulse, wide for a sharp LE fall
 XPC Y C VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ ends the pulse, one of three
 .ends tc_le_nand
 
 .subckt tc_le_drive Y A VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ 16 latches and 26 fF of wire, out and back
-XP Y A VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ sets the delay from SEN to LE at the far latch
+XN Y A VSS VSS sg13_lv_nmos w=3.6u l=0.13u $ 16 latches and 26 fF of wire, out and back
+XP Y A VDD VDD sg13_lv_pmos w=7.2u l=0.13u $ sets the delay from SEN to LE at the far latch
 .ends tc_le_drive
