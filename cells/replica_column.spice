@@ -32,11 +32,23 @@ XON1 rbl DWL_FAR VDD VSS replica_stack
 XON2 rbl DWL_FAR VDD VSS replica_stack
 XON3 rbl DWL_FAR VDD VSS replica_stack
 XON4 rbl DWL_FAR VDD VSS replica_stack
+XON5 rbl DWL_FAR VDD VSS replica_stack
 * TMARGIN stacks join them when TMARGIN is high.
 XTM1 rbl DWL_FAR TMARGIN VSS replica_stack
 XTM2 rbl DWL_FAR TMARGIN VSS replica_stack
 XTM3 rbl DWL_FAR TMARGIN VSS replica_stack
 XTM4 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM5 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM6 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM7 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM8 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM9 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM10 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM11 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM12 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM13 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM14 rbl DWL_FAR TMARGIN VSS replica_stack
+XTM15 rbl DWL_FAR TMARGIN VSS replica_stack
 * OFF stacks give the replica bitline the junctions and leakage of a data bitline, in place of a capacitor,
 * so its delay keeps its ratio to a data bitline's when the capacitor corner moves against the transistors.
 XOFF1 rbl VSS VDD VSS replica_stack
@@ -49,26 +61,6 @@ XOFF7 rbl VSS VDD VSS replica_stack
 XOFF8 rbl VSS VDD VSS replica_stack
 XOFF9 rbl VSS VDD VSS replica_stack
 XOFF10 rbl VSS VDD VSS replica_stack
-XOFF11 rbl VSS VDD VSS replica_stack
-XOFF12 rbl VSS VDD VSS replica_stack
-XOFF13 rbl VSS VDD VSS replica_stack
-XOFF14 rbl VSS VDD VSS replica_stack
-XOFF15 rbl VSS VDD VSS replica_stack
-XOFF16 rbl VSS VDD VSS replica_stack
-XOFF17 rbl VSS VDD VSS replica_stack
-XOFF18 rbl VSS VDD VSS replica_stack
-XOFF19 rbl VSS VDD VSS replica_stack
-XOFF20 rbl VSS VDD VSS replica_stack
-XOFF21 rbl VSS VDD VSS replica_stack
-XOFF22 rbl VSS VDD VSS replica_stack
-XOFF23 rbl VSS VDD VSS replica_stack
-XOFF24 rbl VSS VDD VSS replica_stack
-XOFF25 rbl VSS VDD VSS replica_stack
-XOFF26 rbl VSS VDD VSS replica_stack
-XOFF27 rbl VSS VDD VSS replica_stack
-XOFF28 rbl VSS VDD VSS replica_stack
-XOFF29 rbl VSS VDD VSS replica_stack
-XOFF30 rbl VSS VDD VSS replica_stack
 * One dummy at each end of each stack column, so every stack sees the same neighbours.
 XDUM1 rbl VSS VSS VSS replica_stack
 XDUM2 rbl VSS VSS VSS replica_stack

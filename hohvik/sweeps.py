@@ -38,7 +38,7 @@ def plan():
     for corner in ("ss_cold", "fs_hot"):
         sweeps.append((f"column_300_{corner}", [MAIN, "column", "--corner", corner, "--samples", "300"], "column"))
     sweeps.append(("skew_ff_hot", [CROSSING_MAIN, "skew", "--corner", "ff_hot"], "skew"))
-    for strength in ("100", "60", "45", "30", "25"):
+    for strength in ("100", "85", "75", "60", "45", "30", "25"):
         for tmargin in ("0", "1"):
             patch = [] if strength == "100" else ["--patch", f"sweeps/patches/read_stack_{strength}.patch"]
             sweeps.append((f"screen_{strength}_tmargin{tmargin}",

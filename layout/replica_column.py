@@ -5,9 +5,9 @@ import sys
 
 # STACK COUNTS
 # Each must equal the number of lines of its group in cells/replica_column.spice.
-ON_STACKS = 4
-TMARGIN_STACKS = 4
-OFF_STACKS = 30
+ON_STACKS = 5
+TMARGIN_STACKS = 15
+OFF_STACKS = 10
 STACK_COLUMNS = 2  # the positions are shared equally between the columns
 
 # PITCHES
