@@ -136,8 +136,8 @@ XPS so_b A VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ the latch's sense buffer
 XNS so_b A VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ the latch's sense buffer
 XNT hold VDD so_b VSS sg13_lv_nmos w=0.6u l=0.13u $ the latch's transmission gate, held open
 XPT hold VSS so_b VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's transmission gate, held open
-XPI Y hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's keeper inverter
-XNI Y hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the latch's keeper inverter
+XPI Y hold VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ the latch's keeper inverter, doubled for the end NAND's gates
+XNI Y hold VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ the latch's keeper inverter, doubled for the end NAND's gates
 .ends tc_capture
 
 .subckt tc_end_nand Y A B VDD VSS
