@@ -194,6 +194,17 @@ other draws, and steps of 1/300 with it still left 4 of 30.
 - Fix: steps of 1/1000 of the slow ramp and ``reltol=1e-4`` in the power-up deck. All 300 runs
   gave a figure (``signoff sim signoff/hohvik.toml powerup --samples 30`` at the five corners), at
   about 9.5 CPU-seconds each with every core busy.
+- Still open then: in CI runs C and D one run of 300 (ss_cold, 10 us ramp) still stopped, on the
+  enable register's output at 6.4 us. A hand rerun of that run with ``chgtol=1e-15`` finished, as
+  did all 30 ss_cold draws on the 10 us ramp, at 17 CPU-seconds each. Steps of 1/300 of the ramp
+  with ``chgtol=1e-15`` alone left 4 of 30 stopped, on the drivers' outputs and on ATD.
+- Fix: ``chgtol=1e-15`` and ``reltol=1e-4`` with steps of at most 1/1000 of the slow ramp. The
+  decoder and the 16 wordline drivers (328 of 748 devices) are replaced by their gate load on
+  RD_EN and WR_EN, because every input is held low, and the drivers' own supply is up within
+  40 ns, so the inputs stay low while the macro ramps. All 300 runs finished (``signoff sim`` of the
+  power-up bench, five corners, 30 samples, 24.4 CPU-minutes with other work on the machine), and
+  so did the 120 runs of seed 7 at ss_cold and sf_cold. Every run settles within 0.005 ns of the
+  supply reaching 90%.
 
 Replica fired after the data bitline had discharged
 ---------------------------------------------------
@@ -254,6 +265,73 @@ ss_cold, 0.23 ns (replica bench, extracted, ``signoff sim signoff/replica.toml r
 - Fix: not built. TMARGIN would also have to shorten a fixed part of the path, for example by
   tapping the dummy wordline earlier or bypassing a SEN buffer. The screen stays listed in
   signoff/pending.
+
+Latch sample point far after SEN
+--------------------------------
+
+At ss_cold the far latch closed 1.06 ns after SEN (SEN to LE 0.45 ns, pulse 0.61 ns, rerun of the
+column testbench's deck with extra measures, schematic, nominal devices), so a cell at 30% of its
+read current still read right.
+
+- Cause: the output stage loaded the latch node, the keeper inverter was 0.15 um wide, and the
+  pulse end went through a 1.2 um PMOS into the LE driver.
+- Fix: Q is driven from HOLD_B through two stages, the keeper inverter is 0.6 um by 0.3 um, the
+  LE NAND3 and driver are wider, and the pulse end has its own NAND2. Capture plus four sigma is
+  0.32 ns at ss_cold (was 0.52 ns, ``signoff sim`` of the latch bench, 30 samples), SEN to LE
+  0.375 ns and the pulse 0.394 ns. In 30 samples of the column testbench at ss_cold no read
+  latched the old word.
+
+TMARGIN stacks and the fixed part of the replica delay
+------------------------------------------------------
+
+Second attempt at the screen. With 15 TMARGIN, 10 OFF and 5 ON stacks in place of 4, 30 and 4,
+SEN moves 0.31 ns at ss_cold (1.536 to 1.227 ns after DWL_EN, replica bench, extracted). With the
+shorter sample point above, TMARGIN high first fails a cell at 60% of its read current, and the
+cell at 75% reads -4 mV at SEN with TMARGIN high and still latches right (screen of the column
+testbench at ss_cold, nominal devices, before the last pulse trim).
+
+- Cause: of the 1.54 ns, 0.52 ns is the dummy wordline to its far end, 0.76 ns passes before the
+  replica bitline starts to fall, about 0.30 ns is the bitline's own discharge to the trip point,
+  and about 0.50 ns is the sensing inverter and SEN buffers. Only the discharge scales with the
+  stack count. An idle TMARGIN stack loads the dummy wordline, so each one converted from an OFF
+  stack delays SEN by about 12 ps with TMARGIN low.
+- Third attempt: 12, 16 and 20 TMARGIN stacks all put SEN with TMARGIN high at 1.23 to 1.27 ns,
+  the floor set by the fixed part.
+- Analysis: a nominal bitline falls 150 mV in about 0.21 ns, and the sample point is 0.77 ns after
+  SEN, so the 75% cell needs about 0.1 ns more shift or 0.1 ns less grace. Only a TMARGIN path
+  around a fixed part (the dummy wordline or the sensing inverter) can give that, and it changes
+  the replica's layout. It was not tried, and the screen stays listed in signoff/pending.
+
+Time step collapse in the macro testbench
+-----------------------------------------
+
+With the default charge tolerance, 3 of the 10 macro runs in CI runs C and D stopped with
+"timestep too small": ss_cold pattern 0 at 92.04 ns on TMARGIN, and sf_cold patterns 0 and 1 on
+xdrive_a0 at 191 ns. The ss_cold failure falls where the first write's ACK rises.
+
+- Cause: as in the column testbench, the 10 fC floor on each step's charge error lets the step
+  stride through self-timed edges.
+- Fix: ``chgtol=1e-15`` in the macro deck. All three runs finished with 0 bit errors, with read
+  access of 5.242, 3.773 and 3.773 ns (``signoff sim`` of the macro bench and reruns of its deck,
+  schematic, extracted replica, before the latch and replica changes above). A macro run takes about
+  46,000 Newton iterations instead of 24,500, 1,100 to 1,400 CPU-seconds with other work on the
+  machine. At tt the read access moved from 1.9459 to 1.9287 ns (-0.9%).
+
+Column testbench time grid
+--------------------------
+
+The 100 ps grid covered 4 to 8.8 ns of each measured read and cost about 280 points a read at
+ss_cold, because every breakpoint restarts the integration at first order.
+
+- Fix: the grid runs from 1 ns into the read to about 1.5 ns past the latest SEN edge seen.
+  Against a 1 fC tolerance with a 50 ps maximum step (reruns of the deck, nominal devices), the
+  low margin moved by +0.26% at tt and -0.02% at ss_cold, the high margin by -0.27% and under
+  0.01%, and the trip point by +0.22% and under 0.01%.
+- Still open: with seed 7, sf_cold sample 70007 stops at 39.83 ns on A0 in the supply ramp with
+  the 1 fC tolerance. ``reltol=1e-4`` got that sample past the ramp in a 60 ns rerun and was not
+  tried on the other samples.
+- Cost: a column run still takes 10,300 to 10,900 Newton iterations (40 to 54 CPU-seconds), 80% of
+  its points in its six operations, against the 20 CPU-seconds budgeted.
 
 Trip point through a kit device
 -------------------------------
