@@ -23,7 +23,7 @@ The shield keeps the dummy wordline off the bitline. Without it, the extraction 
 the dummy wordline to the bitline, about half of the bitline's wire. The two columns are joined
 above the stacks, where the precharge PMOS, the sensing inverter and the two SEN buffers sit.
 
-The active stacks are spread evenly over the 38 positions, with the TMARGIN stacks between the
+The active stacks are spread evenly over the 30 positions, with the TMARGIN stacks between the
 ON stacks, so the bitline's wire is shared alike by both kinds.
 
 Stack counts
@@ -34,9 +34,9 @@ Each count is set in two places, which LVS holds equal:
 ========================  ==========================================  ====================================
 Count                     Layout script (top of the file)             Schematic (cells/replica_column.spice)
 ========================  ==========================================  ====================================
-ON stacks                 ``ON_STACKS = 4``                           lines ``XON1`` to ``XON4``
-TMARGIN stacks            ``TMARGIN_STACKS = 4``                      lines ``XTM1`` to ``XTM4``
-OFF stacks                ``OFF_STACKS = 30``                         lines ``XOFF1`` to ``XOFF30``
+ON stacks                 ``ON_STACKS = 5``                           lines ``XON1`` to ``XON5``
+TMARGIN stacks            ``TMARGIN_STACKS = 15``                     lines ``XTM1`` to ``XTM15``
+OFF stacks                ``OFF_STACKS = 10``                         lines ``XOFF1`` to ``XOFF10``
 Columns                   ``STACK_COLUMNS = 2``                       four ``XDUM`` lines (two a column)
 ========================  ==========================================  ====================================
 
