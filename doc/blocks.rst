@@ -36,7 +36,7 @@ The leaf blocks follow the plan's block table. These ports and structures differ
        pulse covers it by 2.0 times at ss_cold and 4.9 times at ff_hot (benches/address_pulse.sp,
        schematic, nominal devices, decoder delay measured from the address pin).
    * - replica_column
-     - Four replica stacks, four TMARGIN stacks and 30 off stacks on the replica bitline in two
+     - Five replica stacks, 15 TMARGIN stacks and ten off stacks on the replica bitline in two
        columns, with a dummy stack at each end of each column, the dummy wordline driver (sized as
        a data wordline driver) with 16 read-port gate loads, a 4 um precharge PMOS, and a copy of
        the data sensing inverter.

@@ -403,3 +403,95 @@ The power-up testbench loaded each wordline and the LE, PRE_B and WEN wires with
   five corners, 30 samples, both ramps) still settle within 0.005 ns. One run at ss_cold on the
   10 us ramp still stops with "timestep too small", sample 11 instead of sample 16, so the
   time-step collapse of that deck does not depend on these loads.
+
+Whole sign-off over its CPU budget
+----------------------------------
+
+CI run E (commit 207bd95) cost 358.2 CPU-minutes of user time against the 200 budgeted, with
+every run finishing. The eleven macro runs took about two thirds of it and the 150 column runs
+most of the rest.
+
+- Cause: a macro run is about 46,000 Newton iterations with the 1 fC charge tolerance, and each
+  iteration loads 13,702 equations, with 86% of the analysis time in the device load (ngspice
+  statistics of the first 144 ns of the tt deck, 25.5 ms of load an iteration alone on the
+  machine). The cost follows the 32 operations of the bench, about 125 accepted points an
+  operation at tt, with 4.7 iterations a point and a fifth of the points rejected. A column run at
+  sf_cold is about 11,300 iterations at 5.3 ms, with about 270 accepted points in each of its six
+  operations.
+- First attempt: ``pivtol=1e-25``, the macro cycle from the measured ACK and lumped wire loads
+  (finding R26) brought the estimate to 271 to 293 CPU-minutes before the smaller benches.
+- Second attempt: the column testbench's time grid around the SEN edge only, seven LE-side
+  devices per absent column in place of whole latches, and a power-up deck without the decoder
+  and wordline drivers (entries above). Run E then needed the 1 fC tolerance for every run to
+  finish, which costs 1.7 to 1.9 times the iterations, and ended at 358 CPU-minutes.
+- Third attempt: looser solver settings, each rerun by hand from a ``signoff sim`` run folder
+  and compared with a tight run (charge tolerance 0.1 fC, and a 50 ps maximum step in the column
+  deck), with every core busy:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Setting
+       - Figure
+       - Against tight
+       - CPU-seconds
+     * - column, sf_cold sample 30
+       - 1 fC (as built)
+       - low margin 169.05 mV
+       - +0.15%
+       - 58.1
+     * - column, sf_cold sample 30
+       - 3 fC
+       - 167.56 mV
+       - -0.73%
+       - 48.9
+     * - column, sf_cold sample 30
+       - 10 fC (default)
+       - 174.63 mV
+       - +3.5%
+       - 43.0
+     * - column, sf_cold sample 30
+       - tight
+       - 168.80 mV
+       -
+       - 132.3
+     * - macro, ss_cold pattern 0
+       - 1 fC (as built)
+       - read access 5.3085 ns
+       - +0.76%
+       - 1,458.6
+     * - macro, ss_cold pattern 0
+       - 3 fC
+       - 5.3822 ns
+       - +2.2%
+       - 1,028.3
+     * - macro, ss_cold pattern 0
+       - 10 fC (default), ``itl4=100``
+       - 5.5435 ns
+       - +5.2%
+       - 830.4
+     * - macro, ss_cold pattern 0
+       - tight
+       - 5.2686 ns
+       - -
+       - 2,549.2
+     * - macro, tt pattern 0
+       - 1 fC (as built)
+       - read access 1.9598 ns
+       - not run
+       - 1,409.0
+     * - macro, tt pattern 0
+       - 10 fC (default), ``itl4=100``
+       - 1.9641 ns
+       - +0.2% against 1 fC
+       - 767.7
+
+  With the default tolerance and ``itl4=100``, ss_cold and sf_cold pattern 0, which stopped at
+  the default tolerance in CI runs C and D, finished with 0 bit errors on today's circuits, so
+  the default tolerance fails on accuracy, not on finishing.
+- Result: the 1 fC tolerance is the loosest one that keeps every figure within 1% of the tight
+  run, and the next step up saves under a third of a run. Eleven macro runs at about 1,150
+  CPU-seconds each alone (46,000 iterations at 25 ms) already take 211 CPU-minutes, so the
+  budget cannot close with this simulator, these models and a 32-operation bench at each locked
+  corner. ci_cost stays in signoff/pending with CI's own figure.

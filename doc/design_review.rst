@@ -126,8 +126,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - The replica fired 2.3 to 2.9 times later than a data bitline reached the trip point, and
        its MIM capacitor moved with the capacitor corner.
      - serious
-     - The MIM capacitor is gone. The replica bitline carries 38 stack positions of junction and
-       drawn wire (4 ON, 4 TMARGIN, 30 OFF), and the dummy wordline driver matches a data wordline
+     - The MIM capacitor is gone. The replica bitline carries 30 stack positions of junction and
+       drawn wire (5 ON, 15 TMARGIN, 10 OFF), and the dummy wordline driver matches a data wordline
        driver. The counts were set on the extracted layout.
      - read_margin_low and read_margin_high (column bench with the extracted replica), the
        passives-against-transistors crossings of ``make sweeps``.
