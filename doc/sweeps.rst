@@ -3,7 +3,7 @@
 Sweeps outside CI
 =================
 
-Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-22 at commit dff9078, from
+Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-22 at commit caeae78, from
 the run folders of ``make sweeps`` (schematic netlists with the replica column extracted
 from its layout; the crossings and the screen on nominal devices). Every figure is the
 worse one over the runs of its sweep. A run that gave no figure is listed as failed.
@@ -28,7 +28,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ss_hot_low
      - high_margin_mv
-     - 457.5
+     - 457.1
      - ss_hot_low
      - 1 of 1
    * - column_ss_hot_low
@@ -38,7 +38,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ss_hot_low
      - low_margin_mv
-     - 383.6
+     - 374.2
      - ss_hot_low
      - 1 of 1
    * - powerup_ss_hot_low
@@ -48,7 +48,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - replica_ss_hot_low
      - sen_delay_ns
-     - 1.282
+     - 1.261
      - ss_hot_low
      - 1 of 1
    * - snm_ff_hot_low
@@ -63,7 +63,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ff_hot_low
      - high_margin_mv
-     - 397.5
+     - 398.9
      - ff_hot_low
      - 1 of 1
    * - column_ff_hot_low
@@ -73,7 +73,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ff_hot_low
      - low_margin_mv
-     - 349.3
+     - 342.5
      - ff_hot_low
      - 1 of 1
    * - powerup_ff_hot_low
@@ -83,7 +83,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - replica_ff_hot_low
      - sen_delay_ns
-     - 0.6718
+     - 0.659
      - ff_hot_low
      - 1 of 1
    * - snm_ss_cold_bcs
@@ -98,7 +98,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ss_cold_bcs
      - high_margin_mv
-     - 517
+     - 514
      - ss_cold_bcs
      - 1 of 1
    * - column_ss_cold_bcs
@@ -108,7 +108,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ss_cold_bcs
      - low_margin_mv
-     - 364.8
+     - 355.5
      - ss_cold_bcs
      - 1 of 1
    * - powerup_ss_cold_bcs
@@ -118,7 +118,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - replica_ss_cold_bcs
      - sen_delay_ns
-     - 1.536
+     - 1.514
      - ss_cold_bcs
      - 1 of 1
    * - snm_ff_hot_wcs
@@ -133,7 +133,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ff_hot_wcs
      - high_margin_mv
-     - 508.1
+     - 509.7
      - ff_hot_wcs
      - 1 of 1
    * - column_ff_hot_wcs
@@ -143,7 +143,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ff_hot_wcs
      - low_margin_mv
-     - 553.9
+     - 539.6
      - ff_hot_wcs
      - 1 of 1
    * - powerup_ff_hot_wcs
@@ -153,177 +153,62 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - replica_ff_hot_wcs
      - sen_delay_ns
-     - 0.3383
+     - 0.3314
      - ff_hot_wcs
      - 1 of 1
-   * - skew_ff_hot
-     - bit_errors
-     - 0
-     - ff_hot
-     - 1 of 1
-   * - skew_ff_hot
-     - read_access_ns
-     - 1.881
-     - ff_hot
-     - 1 of 1
-   * - screen_100_tmargin0
+   * - column_300_ss_cold
      - high_margin_mv
-     - 517
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_100_tmargin0
-     - latch_errors
-     - 0
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_100_tmargin0
-     - low_margin_mv
-     - 364.8
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_100_tmargin1
-     - high_margin_mv
-     - 517
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_100_tmargin1
-     - latch_errors
-     - 0
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_100_tmargin1
-     - low_margin_mv
-     - 228.9
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_60_tmargin0
-     - high_margin_mv
-     - 512
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_60_tmargin0
-     - latch_errors
-     - 0
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_60_tmargin0
-     - low_margin_mv
-     - 73
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_60_tmargin1
-     - high_margin_mv
-     - 512.1
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_60_tmargin1
-     - latch_errors
-     - 0
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_60_tmargin1
-     - low_margin_mv
-     - -57.94
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_45_tmargin0
-     - high_margin_mv
-     - 510.2
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_45_tmargin0
-     - latch_errors
-     - 0
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_45_tmargin0
-     - low_margin_mv
-     - -53.78
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_45_tmargin1
-     - high_margin_mv
-     - 510.2
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_45_tmargin1
+     - 496.7
+     - ss_cold_sample_300
+     - 297 of 300
+   * - column_300_ss_cold
      - latch_errors
      - 1
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_45_tmargin1
+     - ss_cold_sample_209
+     - 297 of 300
+   * - column_300_ss_cold
      - low_margin_mv
-     - -158.5
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_30_tmargin0
+     - 214
+     - ss_cold_sample_49
+     - 289 of 300
+   * - column_300_fs_hot
      - high_margin_mv
-     - 508.3
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_30_tmargin0
-     - latch_errors
-     - 1
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_30_tmargin0
-     - low_margin_mv
-     - -120.4
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_30_tmargin1
-     - high_margin_mv
-     - 508.3
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_30_tmargin1
-     - latch_errors
-     - 1
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_30_tmargin1
-     - low_margin_mv
-     - -209.9
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_25_tmargin0
-     - high_margin_mv
-     - 507.7
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_25_tmargin0
+     - 454
+     - fs_hot_sample_10
+     - 55 of 55
+   * - column_300_fs_hot
      - latch_errors
      - 0
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_25_tmargin0
+     - fs_hot_sample_1
+     - 55 of 55
+   * - column_300_fs_hot
      - low_margin_mv
-     - -64.2
-     - ss_cold_tmargin_0.0
-     - 1 of 1
-   * - screen_25_tmargin1
-     - high_margin_mv
-     - 507.7
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_25_tmargin1
-     - latch_errors
-     - 1
-     - ss_cold_tmargin_1.0
-     - 1 of 1
-   * - screen_25_tmargin1
-     - low_margin_mv
-     - -165.7
-     - ss_cold_tmargin_1.0
-     - 1 of 1
+     - 324.6
+     - fs_hot_sample_30
+     - 55 of 55
 
 Failed runs
 -----------
 
-None.
+- column_300_ss_cold: ss_cold_sample_187
+- column_300_ss_cold: ss_cold_sample_226
+- column_300_ss_cold: ss_cold_sample_82
 
 Not run
 -------
 
-- column_300_ss_cold
-- column_300_fs_hot
+- skew_ff_hot
+- screen_100_tmargin0
+- screen_100_tmargin1
+- screen_85_tmargin0
+- screen_85_tmargin1
+- screen_75_tmargin0
+- screen_75_tmargin1
+- screen_60_tmargin0
+- screen_60_tmargin1
+- screen_45_tmargin0
+- screen_45_tmargin1
+- screen_30_tmargin0
+- screen_30_tmargin1
+- screen_25_tmargin0
+- screen_25_tmargin1
