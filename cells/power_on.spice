@@ -1,33 +1,28 @@
 .subckt power_on POR VDD VSS
 
-* SUPPLY SENSE
-* level sits one diode below the supply. The leak keeps it near 0 V until the diode conducts.
-XDIODE VDD VDD level VSS sg13_lv_nmos w=0.3u l=0.13u $ one threshold drop from the supply
-XLEAK level VSS VSS VSS sg13_lv_nmos w=2u l=0.13u $ off device, leaks level down while the diode is below threshold
+* LEVEL COMPARATOR
+* The hv NMOS has the full supply as gate drive and the lv NMOS half of it. Their thresholds differ
+* by about 0.38 V at every corner, so the hv side wins once the supply is near twice that, and the
+* lv side wins by a wide margin at any lower supply, which holds POR asserted.
+XNH sense VDD VSS VSS sg13_hv_nmos w=0.6u l=2.4u $ hv for its threshold, 3.3 times the lv side's W/L centres the release near 0.68 V
+XPO sense ref VDD VDD sg13_lv_pmos w=2u l=1u $ mirror output, pulls sense up while the divider is supplied
+XPM ref ref VDD VDD sg13_lv_pmos w=2u l=1u $ mirror input, wide so the lv side keeps its headroom at ss_cold
+XNL ref tap VSS VSS sg13_lv_nmos w=0.3u l=4u $ lv side, same as the lower diode so it mirrors the divider current
+XCS VDD sense VDD VDD sg13_lv_pmos w=1u l=1u $ gate capacitance to the supply, holds sense up while the cold corners ramp through 0.5 V
 
-* DETECTOR
-* Once the supply is up, the weak pull-up sees only the diode drop as its gate drive, so it draws
-* a few nA at most while the pull-down holds sense low.
-XPD sense level VDD VDD sg13_lv_pmos w=0.15u l=2u $ weak and long, holds sense high while level is low
-XND sense level VSS VSS sg13_lv_nmos w=0.3u l=1u $ pulls sense low once level passes its threshold
-XP1 senseb sense VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ long channel, slows the release by a few stage delays
-XN1 senseb sense VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel, slows the release by a few stage delays
-
-* RAMP DELAY
-* At the hot and typical corners the level detector trips below the supply at which the control
-* logic switches cleanly. On a fast ramp this delay holds POR until the ramp has ended, and on a
-* slow ramp the charge node follows the supply.
-XPC charge VSS VDD VDD sg13_lv_pmos w=0.15u l=4u $ weak and long, always on, sets the delay
-XCAP VSS charge VSS VSS sg13_lv_nmos w=1u l=1u $ gate capacitance, small enough that POR ends soon after a 40 ns ramp
-XP3 chargeb charge VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small first stage on the slow node
-XN3 chargeb charge VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ small first stage on the slow node
-XP4 done chargeb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ sharpens the slow edge
-XN4 done chargeb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ sharpens the slow edge
+* HALF-SUPPLY DIVIDER
+* Supplied from its own inverter only while POR is asserted, so it draws nothing once the supply
+* is up. After the release tap is grounded and the mirror is off, so sense is held low by the hv
+* NMOS alone until the supply falls to about 0.3 V.
+XDT top top tap VSS sg13_lv_nmos w=0.3u l=4u $ upper diode, same as the lower one
+XDB tap tap VSS VSS sg13_lv_nmos w=0.3u l=4u $ lower diode, long to keep the ramp current low, 1.2 um2 for matching
+XNOFF tap senseb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ grounds tap after the release
 
 * OUTPUT
-* POR is released only when both the supply level and the delay are met.
-XP5 POR senseb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ drives one gate in the timing control
-XP6 POR done VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ drives one gate in the timing control
-XN5 POR senseb mid VSS sg13_lv_nmos w=0.3u l=0.13u $ two in series
-XN6 mid done VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ two in series
+XP1 senseb sense VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ narrow, low trip point keeps POR high at low supply
+XN1 senseb sense VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ wide, low trip point keeps POR high at low supply
+XP3 top senseb VDD VDD sg13_lv_pmos w=1u l=0.13u $ supplies the divider with little drop
+XN3 top senseb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ turns the divider off
+XP2 POR senseb VDD VDD sg13_lv_pmos w=1u l=0.13u $ follows the supply from the start of a 40 ns ramp
+XN2 POR senseb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives one gate in the timing control
 .ends power_on
