@@ -85,5 +85,12 @@ print settle_ns
 meas tran idle_current avg i(vmacro) from=$&tquiet to=$&tstop
 let idle_na = -idle_current*1e9
 print idle_na
+
+* POR RELEASE LEVEL
+let por_half = v(por) - 0.5*s
+meas tran trelease when por_half=0 fall=last
+meas tran release_supply find v(vdd_macro) at=trelease
+let por_release_v = release_supply
+print por_release_v
 .endc
 .end
