@@ -8,15 +8,18 @@ XNH sense VDD VSS VSS sg13_hv_nmos w=0.6u l=2.4u $ hv for its threshold, 3.3 tim
 XPO sense ref VDD VDD sg13_lv_pmos w=2u l=1u $ mirror output, pulls sense up while the divider is supplied
 XPM ref ref VDD VDD sg13_lv_pmos w=2u l=1u $ mirror input, wide so the lv side keeps its headroom at ss_cold
 XNL ref tap VSS VSS sg13_lv_nmos w=0.3u l=4u $ lv side, same as the lower diode so it mirrors the divider current
+XLK VDD sense sense VSS sg13_lv_nmos w=0.15u l=0.6u $ zero gate drive, leaks past the hv NMOS below about 0.3 V, small to add little capacitance
 XCS VDD sense VDD VDD sg13_lv_pmos w=1u l=1u $ gate capacitance to the supply, holds sense up while the cold corners ramp through 0.5 V
 
 * HALF-SUPPLY DIVIDER
 * Supplied from its own inverter only while POR is asserted, so it draws nothing once the supply
-* is up. After the release tap is grounded and the mirror is off, so sense is held low by the hv
-* NMOS alone until the supply falls to about 0.3 V.
+* is up. After the release tap is grounded and the mirror is switched off, so sense is held low by
+* the hv NMOS alone. A supply that falls slowly to 0.25 to 0.35 V asserts POR again through the
+* leaker at tt and the hot corners.
 XDT top top tap VSS sg13_lv_nmos w=0.3u l=4u $ upper diode, same as the lower one
 XDB tap tap VSS VSS sg13_lv_nmos w=0.3u l=4u $ lower diode, long to keep the ramp current low, 1.2 um2 for matching
 XNOFF tap senseb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ grounds tap after the release
+XPOFF ref POR VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ turns the mirror off after the release instead of leaving ref to drift up
 
 * OUTPUT
 XP1 senseb sense VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ narrow, low trip point keeps POR high at low supply
