@@ -4,9 +4,9 @@
 * The hv NMOS has the full supply as gate drive and the lv NMOS half of it. Their thresholds differ
 * by about 0.38 V at every corner, so the hv side wins once the supply is near twice that, and the
 * lv side wins by a wide margin at any lower supply, which holds POR asserted.
-XNH sense VDD VSS VSS sg13_hv_nmos w=0.6u l=2.4u $ hv for its threshold, 3.3 times the lv side's W/L centres the release near 0.68 V
-XPO sense ref VDD VDD sg13_lv_pmos w=2u l=1u $ mirror output, pulls sense up while the divider is supplied
-XPM ref ref VDD VDD sg13_lv_pmos w=2u l=1u $ mirror input, wide so the lv side keeps its headroom at ss_cold
+XNH sense VDD VSS VSS sg13_hv_nmos w=0.6u l=2.4u $ hv for its threshold, 3.3 times the lv side's W/L centres the release near 0.7 V
+XPO sense ref VDD VDD sg13_lv_pmos w=2u l=1u $ mirror output, same as the input, pulls sense up while the divider is supplied
+XPM ref ref VDD VDD sg13_lv_pmos w=2u l=1u $ mirror input, 2 um2 for matching
 XNL ref tap VSS VSS sg13_lv_nmos w=0.3u l=4u $ lv side, same as the lower diode so it mirrors the divider current
 XLK VDD sense sense VSS sg13_lv_nmos w=0.15u l=0.6u $ zero gate drive, leaks past the hv NMOS below about 0.3 V, small to add little capacitance
 XCS VDD sense VDD VDD sg13_lv_pmos w=1u l=1u $ gate capacitance to the supply, holds sense up while the cold corners ramp through 0.5 V
