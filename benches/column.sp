@@ -10,8 +10,9 @@ Hohvik column testbench: read margins at the SEN edge, latched word, trip point 
 .param tedge=100p
 .param tsetup=0.5n
 .param tmargin=0
-* The first operation waits for the power-on signal, which released up to 17 ns after
-* the supply ramp in the column testbench at ss_cold (seed 7) and lost a first write at 60 ns.
+* The first operation comes 35 ns after the supply ramp. The power-on signal releases up to
+* 4.4 ns after a 40 ns ramp (power-up testbench, ss_cold), and an earlier cell that released
+* up to 17 ns after it lost a first write at 60 ns.
 .param t0=80n
 .param tramp={t0+6*cyc+5n}
 .param tstop={tramp+82n}

@@ -14,8 +14,9 @@ Hohvik macro testbench: write then read all 16 words
 .param cyc={vdd < 1.0 ? 18n : vdd < 1.26 ? 8n : 6n}
 .param tedge=100p
 .param tsetup=0.5n
-* The first operation waits for the power-on signal, which released up to 17 ns after
-* the supply ramp in the column testbench at ss_cold (seed 7) and lost a first write at 60 ns.
+* The first operation comes 35 ns after the supply ramp. The power-on signal releases up to
+* 4.4 ns after a 40 ns ramp (power-up testbench, ss_cold), and an earlier cell that released
+* up to 17 ns after it lost a first write at 60 ns.
 .param t0=80n
 .param tidle={t0+32*cyc+30n}
 .param tstop={t0+32*cyc+50n}

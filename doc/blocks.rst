@@ -19,8 +19,9 @@ The leaf blocks follow the plan's block table. These ports and structures differ
        after the end of LE_FAR and a write at the end of the pulse. The plan's table had no port
        for either.
    * - power_on
-     - A new leaf with ports POR VDD VSS: a diode-drop supply detector and a ramp delay, both of
-       which must be met before POR falls.
+     - A new leaf with ports POR VDD VSS: a comparator between an hv NMOS with the full supply as
+       gate drive and an lv NMOS with half of it, which releases POR at 0.61 to 0.75 V on a slow
+       ramp and then switches its own divider off.
      - The enable register must come up idle from any ramp, and on a slow ramp SEN makes no edge
        that would reset it.
    * - sense_latch

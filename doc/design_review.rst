@@ -202,9 +202,10 @@ yet, the row says which later part will cover it, and signoff/pending lists that
    * - R25
      - On a slow ramp SEN never makes an edge, so a register that lands set locks the macro.
      - serious
-     - The power-on signal needs both the supply level and a ramp delay before it releases the
-       register reset and the replica precharge.
-     - powerup row at the 10 us ramp.
+     - The power-on signal holds the register reset and the replica precharge until the supply
+       passes a level set by the threshold difference of an hv and an lv NMOS, 0.61 to 0.75 V on
+       a 10 us ramp at every corner and mismatch sample (schematic).
+     - powerup row at the 10 us ramp, which also prints the release level (por_release_v).
    * - R26
      - The CPU budget did not close: 271 to 293 CPU-minutes before the smaller benches.
      - serious

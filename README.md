@@ -104,8 +104,8 @@ The port rules that the testbenches keep:
 - A new operation starts only after ACK has toggled for the previous one.
 - A tester that waits for ACK samples its level before the first operation. ACK can toggle while
   the supply ramps.
-- The first operation starts at least 35 ns after the supply is up, because the power-on signal
-  released up to 17 ns after the ramp in the column testbench at ss_cold.
+- The first operation starts at least 35 ns after the supply is up. The power-on signal
+  releases up to 4.4 ns after a 40 ns ramp (power-up testbench, ss_cold, schematic).
 
 | Supply | Cycle time (start to start) | Worst start to ACK in run D |
 |---|---|---|
