@@ -83,7 +83,7 @@ XP19 hold we_edge_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within th
 * A start during the discharge recharges hold, so the pulse ends one width
 * after the last start.
 XN13 hold VDD VSS VSS sg13_lv_nmos w=0.15u l=2.4u $ sets the pulse width, which must cover the row decoder at every corner
-XN14 hold_n hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small inverter, the slow input ramp costs little
+XN14 hold_n hold VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ three times the PMOS, so hold_n falls fully before hold decays; at 0.3 um a draw in 40 at ss_cold gave a runt ATD
 XP20 hold_n hold VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds hold_n high while the supply ramps
 
 * OUTPUT
