@@ -34,18 +34,18 @@ X2 A2 read change2_n VDD VSS transition_detector_bit
 X3 A3 read change3_n VDD VSS transition_detector_bit
 
 * READ ENABLE RISING EDGE
-XP1 re1 RE VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ longer than the address chain, which carries more load
-XN1 re1 RE VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ minimum
-XP2 re2 re1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ longer than the address chain, which carries more load
-XN2 re2 re1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ minimum
-XP3 re3 re2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u $ longer than the address chain, which carries more load
-XN3 re3 re2 VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ minimum
+XP1 re1 RE VDD VDD sg13_lv_pmos w=0.3u l=0.45u $ sets the read edge pulse, 0.6 ns below 0.2 V at ss_cold
+XN1 re1 RE VSS VSS sg13_lv_nmos w=0.15u l=0.45u $ as long as the PMOS
+XP2 re2 re1 VDD VDD sg13_lv_pmos w=0.3u l=0.45u $ same as first stage
+XN2 re2 re1 VSS VSS sg13_lv_nmos w=0.15u l=0.45u $ same as first stage
+XP3 re3 re2 VDD VDD sg13_lv_pmos w=0.3u l=0.45u $ same as first stage
+XN3 re3 re2 VSS VSS sg13_lv_nmos w=0.15u l=0.45u $ same as first stage
 XP4 re_edge_n RE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND
 XP5 re_edge_n re3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND
 XP22 re_edge_n we1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ small NAND
-XN4 re_edge_n RE e1 VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
-XN5 e1 re3 e4 VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
-XN16 e4 we1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ three-high stack
+XN4 re_edge_n RE e1 VSS sg13_lv_nmos w=0.9u l=0.13u $ three-high stack, wide so the edge falls early in the pulse
+XN5 e1 re3 e4 VSS sg13_lv_nmos w=0.9u l=0.13u $ three-high stack, wide so the edge falls early in the pulse
+XN16 e4 we1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ three-high stack, wide so the edge falls early in the pulse
 
 * WRITE ENABLE RISING EDGE
 XP6 we1 WE VDD VDD sg13_lv_pmos w=0.3u l=0.28u $ longer than the address chain, which carries more load
