@@ -572,3 +572,42 @@ and 55 to 78 nA at ff_hot once the supply is up (standalone deck, 30 seeds of it
 A powerup run takes 2,794 Newton iterations at tt on the 10 us ramp, against 2,469 with the first
 cell. The five ``signoff sim`` calls above took 37 CPU-minutes for the 300 runs (about 7.4
 CPU-seconds a run) with every core of the machine busy.
+
+Read start lost under mismatch
+------------------------------
+
+In a 300-sample column run at ss_cold (``signoff sim`` of the column bench, schematic with the
+extracted replica, before the fix) 8 draws (samples 67, 96, 209, 231, 268, 280, 296 and 300)
+never started a read. Their writes worked, SEN never rose in the measured low read, and Q kept
+its power-up level, so the run counted a latch error and gave no low margin. The 30 draws of CI
+had none of them.
+
+- Cause: a read started by RE is a three-high NAND of RE, the delayed and inverted RE and the
+  inverted WE. Its output was below 0.2 V for only about 0.2 ns in these draws, so the start
+  device charged the pulse stretcher's node (hold) to 0.72 to 0.83 V before the long discharge
+  device took it back, and the inverter after it pulled hold_n only to 0.24 to 0.30 V. ATD then
+  rose to 0.37 to 0.56 V and did not set the enable register (hand reruns of samples 67 and 280
+  with the internal nodes saved, nominal transient settings).
+- Fix: the NAND's NMOS are 0.9 um instead of 0.45 um and the RE delay chain is 0.45 um long
+  instead of 0.3 um, so the edge stays below 0.2 V for 0.6 ns in sample 280. The inverter on hold
+  has a 0.9 um NMOS instead of 0.3 um, so hold_n falls fully from a partly charged hold. Each of
+  the two changes alone made samples 67, 96, 209 and 231 read, and with both all eight read right
+  with low margins of 248 to 401 mV (hand reruns of their run folders). The transition pulse grew
+  from 1.17 to 1.49 ns at ss_cold and from 0.65 to 0.87 ns at ff_hot (address bench, nominal),
+  which delays the wordline by the same amount.
+- Not covered: reads started by an address change use the same kind of three-high gate and a
+  shorter delay chain, and no testbench starts them under mismatch. The write start, a two-high
+  NAND, worked in all 300 draws.
+
+Column runs stopping late in the supply ramp
+--------------------------------------------
+
+In the same 300-sample run three draws (samples 82, 187 and 226) stopped with "timestep too
+small" at 40.8 to 41.8 ns, on an input driver's inner node (xdrive_a0.net1) or on A1, while the
+macro and the kit drivers ramped together from 5 to 45 ns.
+
+- Cause: the trouble is in the kit drivers while their own supply ramps at -40 C with the
+  input held low. A 1 fC tolerance did not cure it.
+- Fix: the drivers' supply ramps from 5 to 25 ns, so the drivers are settled while the macro
+  finishes its ramp, as in the power-up testbench. All three draws then finished (hand reruns),
+  and sample 1 gave the same figures within 0.4 mV.
