@@ -590,9 +590,11 @@ had none of them.
   with the internal nodes saved, nominal transient settings).
 - Fix: the NAND's NMOS are 0.9 um instead of 0.45 um and the RE delay chain is 0.45 um long
   instead of 0.3 um, so the edge stays below 0.2 V for 0.6 ns in sample 280. The inverter on hold
-  has a 0.9 um NMOS instead of 0.3 um, so hold_n falls fully from a partly charged hold. Each of
-  the two changes alone made samples 67, 96, 209 and 231 read, and with both all eight read right
-  with low margins of 248 to 401 mV (hand reruns of their run folders). The transition pulse grew
+  has a 0.9 um NMOS instead of 0.3 um, so hold_n falls fully from a partly charged hold. The wider
+  NAND alone made samples 67, 96, 209 and 231 read, and the wider inverter alone made seven of the
+  eight read but not sample 280. With all three changes the eight draws read right, with low
+  margins of 248.0 to 398.9 mV and no latch error (hand reruns of their run folders, drivers
+  powered first as below, the earlier power-on cell). The transition pulse grew
   from 1.17 to 1.49 ns at ss_cold and from 0.65 to 0.87 ns at ff_hot (address bench, nominal),
   which delays the wordline by the same amount.
 - Not covered: reads started by an address change use the same kind of three-high gate and a
