@@ -161,8 +161,10 @@ yet, the row says which later part will cover it, and signoff/pending lists that
    * - R18
      - Rare column runs stopped with "timestep too small" at the end of the supply ramp.
      - minor
-     - The cause is ngspice's charge tolerance (10 fC by default), which let the step control
-       stride through edges. The column testbench sets ``chgtol=1e-15``.
+     - The column testbench sets ``chgtol=1e-15`` and powers the kit drivers before the macro.
+       With the tolerance alone 3 of 300 draws at ss_cold still stopped on an input driver while
+       both supplies ramped, and all three finished with the drivers powered first (hand reruns).
+       The 300 draws have not been rerun with it (pending: column_any_seed).
      - read-margin and latch rows (every one of the 150 column runs must give a figure).
    * - R19
      - The trip point was found through an ideal switch on the read bitline.
@@ -178,9 +180,11 @@ yet, the row says which later part will cover it, and signoff/pending lists that
    * - R21
      - The transition pulse was 1.56 to 1.79 ns at ss_cold against a 0.78 ns decoder.
      - minor
-     - The pulse device is 2.4 um long instead of 3.4 um. The pulse is 0.65 to 1.24 ns and
-       covers the decoder by 2.0 times at ss_cold and 4.9 times at ff_hot (benches/address_pulse.sp,
-       schematic, nominal), so a read absorbs 0.65 ns of address skew.
+     - The pulse device is 2.4 um long instead of 3.4 um. After the read-start fix (a runt ATD in
+       8 of 300 draws at ss_cold, doc/design_notes.rst) the pulse is 0.81 ns at tt, 1.49 ns at
+       ss_cold and 0.87 ns at ff_hot, and covers the decoder by 2.6 times at ss_cold and 6.5 times
+       at ff_hot (benches/address_pulse.sp, schematic, nominal), so a read absorbs 0.87 ns of
+       address skew at ff_hot.
      - function and read_access rows, the address-skew run of ``make sweeps``.
    * - R22
      - A high read bitline sits 46 to 66 mV above VDD at SEN, kicked by PRE_B and RWL.
@@ -209,8 +213,10 @@ yet, the row says which later part will cover it, and signoff/pending lists that
    * - R26
      - The CPU budget did not close: 271 to 293 CPU-minutes before the smaller benches.
      - serious
-     - ``pivtol=1e-25``, the macro cycle from the measured ACK, and lumped wire loads. The
-       budget is still missed, mostly by the column runs (pending: ci_cost).
+     - ``pivtol=1e-25``, the macro cycle from the measured ACK, and lumped wire loads. Not met
+       after three attempts (doc/design_notes.rst). The 1 fC charge tolerance is the loosest that
+       keeps the read access at ss_cold within 1% of a tight run, and at it the eleven macro runs
+       alone take about 211 CPU-minutes (pending: ci_cost).
      - The cost table of doc/cpu_time.rst from the CI run.
    * - R27
      - A pulse just long enough on nominal devices leaves the far latch holding the old word in
@@ -219,12 +225,14 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - The LE pulse is the far latch's capture time plus four sigma, from a latch-capture bench
        (benches/latch_capture.sp), through a delay that copies the latch's capture path.
      - latch row (column bench, LE out to the far column and back, 30 samples at five corners).
-       One of 79 draws at ss_cold in a stopped 300-sample run latched the old word
-       (pending: le_pulse_capture).
+       In a 300-sample run at ss_cold every draw that started its reads latched the right word,
+       and the 8 latch errors were reads that never started. The capture bench times the flip
+       towards HOLD low only (pending: le_pulse_capture).
    * - R28
      - The latch samples about 0.8 ns after SEN, so TMARGIN gets the same grace.
      - medium
-     - Not met. TMARGIN moves SEN 0.23 ns at ss_cold, against about 0.85 ns needed (see
-       doc/design_notes.rst). In the screen at ss_cold TMARGIN high first fails a cell at 45% of
-       its read current, while a cell at 60% has only 73 mV of margin (doc/sweeps.rst).
+     - Not met after three attempts (doc/design_notes.rst). With 15 TMARGIN, 10 OFF and 5 ON
+       stacks TMARGIN moves SEN 0.31 ns at ss_cold (1.536 to 1.227 ns, replica bench, extracted),
+       and in the screen at ss_cold TMARGIN high first fails a cell at 60% of its read current,
+       against the 75% at which the margin with TMARGIN low falls under 150 mV.
      - The TMARGIN screen of ``make sweeps``. Listed in signoff/pending (tmargin_screen).
