@@ -11,7 +11,7 @@ A[3:0], RE, WE -> transition_detector -> enable_register -> timing_control -+-> 
 A[3:0] --------> row_decoder -> DEC[15:0] ----------------------------------|
                  power_on -> POR -> ^ RST                                   +-> PRE_B -> precharge x16, replica precharge
                                     |                                       +-> WEN -> write_driver x16 <- D[15:0]
-                               LE_FAR, SEN <- replica_column <- DWL_EN -----+   (TMARGIN adds four replica stacks)
+                               LE_FAR, SEN <- replica_column <- DWL_EN -----+   (TMARGIN adds 15 replica stacks)
                                                                             +-> LE pulse -> sense_latch x16 <- RBL x16 -> Q[15:0]
                                                                                 ACK toggles when the replica has recovered
 ```
@@ -22,12 +22,13 @@ A read starts on a rising RE, or on an address change while RE is high and WE is
 starts on a rising WE. The transition detector's pulse sets the enable register, and the
 wordline and the dummy wordline rise when the pulse ends, so address bits that arrive within one
 pulse width give one read of the final address. The replica column discharges its bitline through
-four stacks. When its sensing inverter fires SEN, timing_control forms a short LE pulse (on a
+five stacks. When its sensing inverter fires SEN, timing_control forms a short LE pulse (on a
 read only), which opens the 16 output latches for the far latch's capture time plus four sigma.
 The end of LE, taken back from beyond the far column, resets the register on a read, and the end
 of the internal pulse does so on a write. The wordline falls, precharge and the write drivers
 return once the dummy wordline's far end is low, and ACK toggles after the replica bitline has
-recovered. A power-on cell holds the register reset until the supply is up, and a SEN level
+recovered. A power-on cell holds the register reset and the replica precharge until the supply
+passes 0.61 to 0.75 V (10 us ramp, every corner and mismatch sample, schematic), and a SEN level
 resets a register that landed set while the replica bitline was still low.
 
 The replica column is drawn in KLayout from the kit's PCells (doc/replica_column.rst) and
@@ -92,7 +93,7 @@ of the specification that are not built yet, are listed in `signoff/pending` wit
 | Q[15:0] | out | Latched read word, held until the next read completes |
 | RE | in | Read enable. A rising edge, or an address change while RE is high and WE is low, starts a read |
 | WE | in | Write enable. A rising edge starts a write. WE high blocks reads |
-| TMARGIN | in | Static test pin. High adds four replica stacks, so SEN comes early and thin read margins fail on the tester. Margins are specified with TMARGIN low |
+| TMARGIN | in | Static test pin. High adds 15 replica stacks, so SEN comes early and thin read margins fail on the tester. Margins are specified with TMARGIN low |
 | ACK | out | Toggles once at the end of every read and write. Its level after power-up is arbitrary |
 | VDD, VSS | supply | 0.9 V to 1.32 V |
 
