@@ -38,48 +38,46 @@ corners. Every other block is simulated from its schematic with estimated wire l
 
 ## Results
 
-Run D is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
-c8d3414) of 2026-12-22: `signoff run` of signoff/hohvik.toml on the schematics with the replica
-column extracted from its layout (capacitance only), then of signoff/replica.toml. It ended
-SIGNOFF OPEN for hohvik, with every failure on the pending list, and SIGNOFF PASS for the replica.
-Three macro runs and one power-up run stopped with "timestep too small" and gave no figure, and
-those rows are in `signoff/pending`. Run C, the CI run before it on the same netlists, gave the
-same figures. After run D the power-up testbench's wordline and enable loads were brought to the
-1.7 fF per um of gate that the column assembly uses. A `signoff sim` of all 300 power-up runs
-then gave the same 0.005 ns, with sample 11 instead of 16 stopping at ss_cold on the 10 us ramp.
+Run F is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
+b9095ef) of 2026-12-22: `signoff run` of signoff/hohvik.toml on the schematics with the replica
+column extracted from its layout (capacitance only), then of signoff/replica.toml. Every figure
+below is from that run, and every transistor figure is from the schematic netlists with the
+extracted replica. It ended SIGNOFF OPEN for hohvik, with every failure on the pending
+list (the model and BIST rows, which have no bench yet), and SIGNOFF PASS for the replica.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 bits | tt, both patterns | met |
-| function | 0 bits | 0 bits in the 7 runs that finished | ss_cold pattern 0 and sf_cold have no figure | pending |
-| read_access (extracted replica) | 8 ns | 5.44 ns | ss_cold pattern 1 | pending (3 runs without a figure) |
-| read_margin_low | 150 mV | 193.7 mV | sf_cold sample 28, all 150 runs | met |
-| read_margin_high | 150 mV | 457.9 mV | fs_hot sample 17, all 150 runs | met |
+| function | 0 bits | 0 bits | all five corners, both patterns | met |
+| read_access (extracted replica) | 8 ns | 5.586 ns | ss_cold pattern 0 | met |
+| read_margin_low | 150 mV | 167.1 mV | sf_cold sample 30, all 150 runs | met |
+| read_margin_high | 150 mV | 453.2 mV | fs_hot sample 10, all 150 runs | met |
 | hold_snm | 150 mV | 297.2 mV | ff_hot sample 29 | met |
-| write_margin | 100 mV | 184.31 mV | sf_cold sample 22, WBLB side | met |
-| standby_leakage | 0.5 uA | 0.080 uA | tt | met |
-| access_energy | 2.5 pJ | 1.634 pJ | tt, every word and ACK checked | met |
-| standby_leakage_hot (stretch) | 15 uA | 7.68 uA | ff_hot | met |
-| read_access_typical_0v9 (stretch) | 5 ns | 3.80 ns | tt, 0.9 V | met |
+| write_margin | 100 mV | 184.31 mV | sf_cold sample 22 | met |
+| standby_leakage | 0.5 uA | 0.084 uA | tt | met |
+| access_energy | 2.5 pJ | 1.771 pJ | tt, every word and ACK checked | met |
+| standby_leakage_hot (stretch) | 15 uA | 7.86 uA | ff_hot | met |
+| read_access_typical_0v9 (stretch) | 5 ns | 3.995 ns | tt, 0.9 V | met |
 | latch (project row) | 0 reads | 0 | all 150 column runs | met |
-| powerup (project row) | 30 ns | 0.005 ns in 299 runs | ss_cold 10 us sample 16 has no figure (sample 11 after the load fix below) | pending |
-| replica sen_delay (replica configuration, extracted) | 2.5 ns | 1.558 ns | ss_cold, DRC, LVS and the layout fault passed | met |
+| powerup (project row) | 30 ns | 0.005 ns | all 300 runs; POR released at 0.612 to 0.754 V on the 10 us ramp | met |
+| replica sen_delay (replica configuration, extracted) | 2.5 ns | 1.536 ns | ss_cold; DRC, LVS and the layout fault | met |
 | model_agreement, bist rows | | no bench yet | | pending |
 
-Per corner (run D; access and ACK from the macro testbench, margins worst of 30 samples of the
+Per corner (run F; access and ACK from the macro testbench, margins worst of 30 samples of the
 column testbench, both with the extracted replica):
 
 | Corner | Read access | Start to ACK | Low margin | High margin |
 |---|---|---|---|---|
-| tt | 1.95 ns | 4.26 ns | 486.8 mV | 568.2 mV |
-| ss_cold | 5.44 ns (pattern 1) | 11.96 ns | 260.6 mV | 507.2 mV |
-| ff_hot | 1.58 ns | 3.38 ns | 503.8 mV | 496.9 mV |
-| sf_cold | no figure | no figure | 193.7 mV | 463.9 mV |
-| fs_hot | 3.85 ns | 8.28 ns | 335.1 mV | 457.9 mV |
+| tt | 2.109 ns | 4.253 ns | 458.3 mV | 566.7 mV |
+| ss_cold | 5.586 ns | 11.361 ns | 254.9 mV | 498.9 mV |
+| ff_hot | 1.837 ns | 3.577 ns | 485.3 mV | 492.0 mV |
+| sf_cold | 4.011 ns | 8.338 ns | 167.1 mV | 457.4 mV |
+| fs_hot | 4.103 ns | 8.184 ns | 321.8 mV | 453.2 mV |
 
-Run D took 47.3 minutes of wall time and 329.8 CPU-minutes on 8 cores, against a budget of 200
-CPU-minutes (doc/cpu_time.rst has each testbench). The first cut's figures (runs A and B) are in
-doc/design_notes.rst where they mattered.
+Run F took 83.2 minutes of wall time and 454.8 CPU-minutes (user and system) on 8 cores, against a
+budget of 200 CPU-minutes, so the budget is missed (doc/cpu_time.rst has each testbench, and
+doc/design_notes.rst the three attempts). `make sweeps` ran before the last circuit changes, and
+doc/sweeps.rst says what it covers.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet, and the parts
 of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
@@ -108,17 +106,17 @@ The port rules that the testbenches keep:
 - The first operation starts at least 35 ns after the supply is up. The power-on signal
   releases up to 4.4 ns after a 40 ns ramp (power-up testbench, ss_cold, schematic).
 
-| Supply | Cycle time (start to start) | Worst start to ACK in run D |
+| Supply | Cycle time (start to start) | Worst start to ACK in run F |
 |---|---|---|
-| 0.9 V | 18 ns | 11.96 ns (ss_cold), 8.31 ns (tt) |
-| 1.2 V | 8 ns | 4.26 ns (tt) |
-| 1.32 V | 6 ns | 3.38 ns (ff_hot) |
+| 0.9 V | 18 ns | 11.36 ns (ss_cold), 8.13 ns (tt) |
+| 1.2 V | 8 ns | 4.25 ns (tt) |
+| 1.32 V | 6 ns | 3.58 ns (ff_hot) |
 
 The cycle was set as 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at
 that supply, measured with `signoff sim` of the macro testbench before the LE pulse was added
-(13.06, 4.87 and 3.98 ns), so run D's ACK comes with more room. A read absorbs up to 0.65 ns of
-address skew, the transition pulse width at ff_hot
-(benches/address_pulse.sp, schematic, nominal devices).
+(13.06, 4.87 and 3.98 ns), so run F's ACK comes with more room. A read absorbs up to 0.87 ns of
+address skew, the transition pulse width at ff_hot (benches/address_pulse.sp, schematic,
+nominal devices).
 
 ## Use
 
