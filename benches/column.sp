@@ -28,7 +28,7 @@ Hohvik column testbench: read margins at the SEN edge, latched word, trip point 
 
 * SUPPLIES
 * The macro and the kit drivers have separate sources, so the macro's own current is measured.
-* The drivers' supply is up first. In a shared ramp, 3 of 256 draws at ss_cold stopped with
+* The drivers' supply is up first. In a shared ramp, 3 of 300 draws at ss_cold stopped with
 * "timestep too small" on a driver's node at about 41 ns.
 Vmacro vdd_macro 0 PWL(0 0 5n 0 45n {vdd})
 Vio vdd_io 0 PWL(0 0 5n 0 25n {vdd})

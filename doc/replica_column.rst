@@ -46,35 +46,32 @@ The sum of the first three must divide evenly by the number of columns. After a 
 Results
 -------
 
-The figures below are from ``signoff run signoff/replica.toml`` on the extracted layout
-(capacitance only, no mismatch) with 4 ON, 4 TMARGIN and 30 OFF stacks, run on the committed
-layout before CI. CI run D repeated the row (1.558 ns at ss_cold) with SIGNOFF PASS. DRC found no error in the
-kit's deck, LVS matched, and the planted fault (the TMARGIN stacks' gates drawn onto the dummy
-wordline) was caught by LVS. The cell is 8,987 um2, most of which is the empty corner between the
-dummy row and the stack columns. ``signoff extract`` gives 29.2 fF on the replica bitline and
-39.2 fF on the dummy wordline, which climbs both stack columns after its 77 um run along the dummy
-row.
+The figures below are from CI run F (``signoff run signoff/replica.toml`` in a fresh clone,
+commit b9095ef) on the extracted layout (capacitance only, no mismatch) with 5 ON, 15 TMARGIN and
+10 OFF stacks. It ended SIGNOFF PASS: DRC found no error in the kit's deck, LVS matched, and the
+planted fault (the TMARGIN stacks' gates drawn onto the dummy wordline) was caught by LVS. The
+cell is 7,770 um2, most of which is the empty corner between the dummy row and the stack columns.
 
 The delay is taken from DWL_EN's rising edge at the replica's port, driven by a kit buffer, to
 SEN's rising edge. SEN and DWL_FAR carry the timing control's gate inputs (kit gates) and a kit
 MIM capacitor of 13 fF that stands for the 77 um wire across the array.
 
-=========  =====================  ======================  ===================
-Corner     DWL_EN to SEN (ns)     TMARGIN high (ns)       DWL_EN to DWL_FAR
-=========  =====================  ======================  ===================
-tt         0.47                   0.41                    0.17
-ss_cold    1.56                   1.33                    0.52
-ff_hot     0.33                   0.29                    0.13
-sf_cold    1.12                   0.95                    0.37
-fs_hot     0.92                   0.80                    0.33
-=========  =====================  ======================  ===================
+=========  =====================  ======================
+Corner     DWL_EN to SEN (ns)     TMARGIN high (ns)
+=========  =====================  ======================
+tt         0.467                  0.377
+ss_cold    1.536                  1.227
+ff_hot     0.326                  0.263
+sf_cold    1.090                  0.862
+fs_hot     0.909                  0.726
+=========  =====================  ======================
 
 The row holds the delay to 2.5 ns with TMARGIN low. The Budgets section of Hohvik architecture
-gives 1.8 ns to the bitline and replica stage and 1.3 ns to the wordline enable and driver, and
-the dummy wordline's driver and row take about half of the latter, 0.7 ns.
+gives 1.8 ns to the bitline and replica stage and 1.3 ns to the wordline enable and driver.
 
 The stack counts were set on the column bench with this extraction, so that a nominal data
-bitline is about 330 mV below the sensing trip point at SEN at sf_cold and ss_cold (see the
-design notes). TMARGIN high moves SEN 0.23 ns earlier at ss_cold, where the screen needs about
-0.85 ns, so the TMARGIN stacks as drawn are too weak for the screen. Only the replica bitline's
-own discharge, about 0.46 ns of the 1.56 ns, depends on the stack count.
+bitline is well below the sensing trip point at SEN at sf_cold and ss_cold (see the design
+notes). TMARGIN high moves SEN 0.31 ns earlier at ss_cold, where the screen needs more, because
+most of the delay (the dummy wordline and the sensing inverter, down to about 1.23 ns) does not
+depend on the stack count (doc/design_notes.rst, TMARGIN stacks and the fixed part of the replica
+delay). The wire capacitances of this layout were not read out of run F.

@@ -28,7 +28,8 @@ The end of LE, taken back from beyond the far column, resets the register on a r
 of the internal pulse does so on a write. The wordline falls, precharge and the write drivers
 return once the dummy wordline's far end is low, and ACK toggles after the replica bitline has
 recovered. A power-on cell holds the register reset and the replica precharge until the supply
-passes 0.61 to 0.75 V (10 us ramp, every corner and mismatch sample, schematic), and a SEN level
+passes 0.61 to 0.75 V (power-up testbench in CI run F, 10 us ramp, every corner and mismatch
+sample, schematic), and a SEN level
 resets a register that landed set while the replica bitline was still low.
 
 The replica column is drawn in KLayout from the kit's PCells (doc/replica_column.rst) and
@@ -104,7 +105,8 @@ The port rules that the testbenches keep:
 - A tester that waits for ACK samples its level before the first operation. ACK can toggle while
   the supply ramps.
 - The first operation starts at least 35 ns after the supply is up. The power-on signal
-  releases up to 4.4 ns after a 40 ns ramp (power-up testbench, ss_cold, schematic).
+  releases up to 4.4 ns after a 40 ns ramp (`signoff sim` of the power-up testbench before
+  run F, ss_cold, 30 samples, schematic).
 
 | Supply | Cycle time (start to start) | Worst start to ACK in run F |
 |---|---|---|
@@ -115,8 +117,8 @@ The port rules that the testbenches keep:
 The cycle was set as 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at
 that supply, measured with `signoff sim` of the macro testbench before the LE pulse was added
 (13.06, 4.87 and 3.98 ns), so run F's ACK comes with more room. A read absorbs up to 0.87 ns of
-address skew, the transition pulse width at ff_hot (benches/address_pulse.sp, schematic,
-nominal devices).
+address skew, the transition pulse width at ff_hot (`signoff sim` of benches/address_pulse.sp
+on the circuits of run F, schematic, nominal devices; no row runs it in CI).
 
 ## Use
 
