@@ -3,9 +3,11 @@ Hohvik latch capture testbench: far sense latch on the array's LE wire
 .param tedge=100p
 .param t1=30n
 .param t2=40n
+.param t3=50n
 .param width=2n
-.param tstop=50n
+.param tstop=60n
 .csparam t2={t2}
+.csparam t3={t3}
 .csparam tstop={tstop}
 .csparam half={vdd/2}
 
@@ -13,10 +15,12 @@ Hohvik latch capture testbench: far sense latch on the array's LE wire
 Vsupply vdd 0 PWL(0 0 20n {vdd})
 
 * BITLINE AND LATCH ENABLE SOURCES
-* The bitline is high for the first enable pulse and low for the second, so the far latch must flip.
-Vsrc_rbl src_rbl 0 PWL(0 {vdd} 35n {vdd} {35n+tedge} 0)
+* The bitline is high for the first enable pulse, low for the second and high again for the third,
+* so the far latch flips HOLD_B up on the second pulse and down on the third.
+Vsrc_rbl src_rbl 0 PWL(0 {vdd} 35n {vdd} {35n+tedge} 0 45n 0 {45n+tedge} {vdd})
 Vsrc_le src_le 0 PWL(0 0 {t1} 0 {t1+tedge} {vdd} {t1+width} {vdd} {t1+width+tedge} 0
-+ {t2} 0 {t2+tedge} {vdd} {t2+width} {vdd} {t2+width+tedge} 0)
++ {t2} 0 {t2+tedge} {vdd} {t2+width} {vdd} {t2+width+tedge} 0
++ {t3} 0 {t3+tedge} {vdd} {t3+width} {vdd} {t3+width+tedge} 0)
 Xdrive_rbl rbl src_rbl vdd 0 sg13g2_buf_2
 Xdrive_le le_in src_le vdd 0 sg13g2_buf_2
 
@@ -63,10 +67,16 @@ save v(le) v(le2) v(xfar.hold) v(xfar.hold_b) v(qfar)
 tran 20p $&tstop
 meas tran tle_near when v(le)=$&half rise=1 from=$&t2
 meas tran tle_far when v(le2)=$&half rise=1 from=$&t2
-meas tran thold when v(xfar.hold_b)=$&half rise=1 from=$&t2
+meas tran thold_rise when v(xfar.hold_b)=$&half rise=1 from=$&t2
+meas tran tle_far_fall when v(le2)=$&half rise=1 from=$&t3
+meas tran thold_fall when v(xfar.hold_b)=$&half fall=1 from=$&t3
 let wire_ps = (tle_far-tle_near)*1e12
-let capture_ps = (thold-tle_far)*1e12
+let capture_rise_ps = (thold_rise-tle_far)*1e12
+let capture_fall_ps = (thold_fall-tle_far_fall)*1e12
+let capture_ps = max(capture_rise_ps, capture_fall_ps)
 print wire_ps
+print capture_rise_ps
+print capture_fall_ps
 print capture_ps
 .endc
 .end
