@@ -32,11 +32,11 @@ XTIMING rwen atd we sen le dwl_far por rd_en wr_en dwl_en pre_b wen le rst ack v
 XREPLICA dwl_en pre_b tmargin sen dwl_far vdd_macro 0 replica_column
 
 * CONTROL WIRES
-* The macro's lumped wire loads, with the gates they reach at 1.7 fF per um: 1.2 um on LE
-* (2.04 fF), 2.0 um on PRE_B (3.40 fF) and 0.9 um on WEN (1.53 fF) in each of the 16 columns,
+* The macro's lumped wire loads, with the gates they reach at 1.7 fF per um: the equivalent of 1.45 um
+* on LE (2.47 fF), 2.0 um on PRE_B (3.40 fF) and 0.9 um on WEN (1.53 fF) in each of the 16 columns,
 * and 1.7 um on RD_EN and on WR_EN (2.89 fF) in each of the 16 wordline drivers. The decoder and
 * the wordline drivers are left out, because every input is held low.
-Cle le 0 58.75f
+Cle le 0 65.63f
 Cpre_b pre_b 0 68.27f
 Cwen wen 0 37.54f
 Csen sen 0 13.06f

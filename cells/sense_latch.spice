@@ -9,14 +9,14 @@ XPB SO_B SO VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the latch node through 
 XNB SO_B SO VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ drives the latch node through the open gate
 
 * ENABLE COMPLEMENT
-XPE LE_B LE VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum width, LE_B may rise late while SO_B still holds the word
-XNE LE_B LE VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ turns the gate's PMOS on early, HOLD rises only through it
+XPE LE_B LE VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, a late LE_B rise only passes the same word longer
+XNE LE_B LE VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ pulls LE_B down early, 0.2 um drives more than 0.13 um here
 
 * LATCH
-XNT HOLD LE SO_B VSS sg13_lv_nmos w=0.45u l=0.13u $ transmission gate, narrowed for the load on LE
+XNT HOLD LE SO_B VSS sg13_lv_nmos w=0.45u l=0.2u $ transmission gate, 0.2 um drives more than 0.13 um here
 XPT HOLD LE_B SO_B VDD sg13_lv_pmos w=0.9u l=0.13u $ transmission gate, passes the high level that trips HOLD_B
-XPI HOLD_B HOLD VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ trip point below half VDD, both directions flip in the pulse
-XNI HOLD_B HOLD VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ trip point below half VDD, both directions flip in the pulse
+XPI HOLD_B HOLD VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ trip point below half VDD, HOLD_B still rises in the pulse
+XNI HOLD_B HOLD VSS VSS sg13_lv_nmos w=0.45u l=0.2u $ trip point below half VDD, so HOLD need not rise far
 XPF1 FEED_P HOLD_B VDD VDD sg13_lv_pmos w=0.15u l=0.25u $ keeper only holds state, short gate for less load on HOLD_B
 XPF2 HOLD LE FEED_P VDD sg13_lv_pmos w=0.15u l=0.13u $ keeper is cut while transparent, no contention
 XNF2 HOLD LE_B FEED_N VSS sg13_lv_nmos w=0.15u l=0.13u $ keeper is cut while transparent, no contention

@@ -7,8 +7,8 @@
 * (column testbench at tt, nominal, schematic), at two thirds of their CPU time.
 .subckt absent_latch LE VDD VSS
 XPE le_b LE VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ as XPE of sense_latch
-XNE le_b LE VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ as XNE of sense_latch
-XNT VDD LE VDD VSS sg13_lv_nmos w=0.45u l=0.13u $ as XNT, HOLD and SO_B held at VDD
+XNE le_b LE VSS VSS sg13_lv_nmos w=0.3u l=0.2u $ as XNE of sense_latch
+XNT VDD LE VDD VSS sg13_lv_nmos w=0.45u l=0.2u $ as XNT, HOLD and SO_B held at VDD
 XPT VDD le_b VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ as XPT, HOLD and SO_B held at VDD
 XPF2 VDD LE VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ as XPF2, HOLD and FEED_P held at VDD
 XNF2 VDD le_b feed_n VSS sg13_lv_nmos w=0.15u l=0.13u $ as XNF2, HOLD held at VDD
