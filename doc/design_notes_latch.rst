@@ -83,8 +83,9 @@ ff_hot    51.6, 1.1, 55     74.2, 2.1, 77     62.5, 1.1, 66     66.5, 1.6, 70
 ========= ================= ================= ================= =================
 
 The worse direction's mean plus four sigma at ss_cold fell from 446 to 332 ps, which leaves
-62 ps of the 0.394 ns pulse given in design_notes.rst. HOLD_B rising got 5 to 6 ps faster at the cold corners and 7 to 11 ps slower at tt,
-fs_hot and ff_hot, where the pulse is wider than the capture by more.
+62 ps of the 0.394 ns pulse given in design_notes.rst. HOLD_B rising got 5 to 6 ps faster at
+the cold corners and 7 to 11 ps slower at tt, fs_hot and ff_hot, where the pulse is wider than
+the capture by more.
 
 Column testbench
 ----------------
