@@ -42,7 +42,7 @@ module hohvik_bist #(
     two_steps  = element != 3'd0 && element != LAST_ELEMENT[2:0];
     descending = element >= 3'd3;
     op_read    = element != 3'd0 && !step;
-    unique case (element)
+    case (element)
       3'd0:    op_value = 1'b0;
       3'd1:    op_value = step;
       3'd2:    op_value = !step;
@@ -90,7 +90,7 @@ module hohvik_bist #(
       fail         <= 1'b0;
       fail_address <= 4'd0;
     end else begin
-      unique case (state)
+      case (state)
         IDLE:
           if (bist_en && !start_seen) begin
             element <= 3'd0;
