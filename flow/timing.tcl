@@ -1,0 +1,28 @@
+read_db $::env(RESULTS)/6_final.odb
+read_liberty $::env(LIBERTY)
+read_sdc $::env(SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(RESULTS)/6_final.spef
+
+# ANNOTATION
+# Drivers with an open output (the tree builder's dummy loads) need no parasitics and are not counted.
+sta::with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
+puts $annotation
+set unannotated 0
+foreach line [split $annotation "\n"] {
+  if {![regexp {^\s+(\S+)$} $line -> name]} { continue }
+  if {[string first / $name] < 0} { incr unannotated; continue }
+  set pin [get_pins $name]
+  if {[get_nets -quiet -of_objects $pin] ne "NULL"} { incr unannotated }
+}
+
+# REPORTS
+check_setup -verbose
+report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3
+report_checks -path_delay min -format full_clock_expanded -fields {slew cap} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_design_area
+
+# SLACK
+puts "corner $::env(CORNER) unannotated $unannotated setup [format %.4f [sta::worst_slack -max]] hold [format %.4f [sta::worst_slack -min]]"
+exit
