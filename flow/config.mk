@@ -22,5 +22,5 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FILL
-# Decap cells placed after routing break it, so only plain fill is used.
+# The platform's list has decap cells, which are left out here.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

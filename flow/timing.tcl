@@ -24,5 +24,11 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_design_area
 
 # SLACK
-puts "corner $::env(CORNER) unannotated $unannotated setup [format %.4f [sta::worst_slack -max]] hold [format %.4f [sta::worst_slack -min]]"
+# With no path constrained, the worst slack is infinite.
+set setup [sta::worst_slack -max]
+set hold [sta::worst_slack -min]
+if {$setup > 1e3 || $hold > 1e3} {
+  error "no constrained path at the $::env(CORNER) corner"
+}
+puts "corner $::env(CORNER) unannotated $unannotated setup [format %.4f $setup] hold [format %.4f $hold]"
 exit
