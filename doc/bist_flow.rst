@@ -47,15 +47,15 @@ Timing
 After routing, ``flow/timing.tcl`` runs in its own openroad session for each corner, with only
 that corner's Liberty loaded. It reads the routed database, the SDC and the SPEF that the flow
 extracted with OpenRCX and the platform's rules, and propagates the clock. The script fails if
-a connected driver has no parasitics. The clock tree's dummy loads have open outputs and are
+a connected driver has no parasitics or no path is constrained. The clock tree's dummy loads have open outputs and are
 not counted. Each figure is the worst of the two corners, and the route violation count is the
 detailed router's last one in 5_2_route.log.
 
 Results
 -------
 
-The figures below are from ``make flow`` at commit 418f6c3, on the routed layout with
-extracted parasitics. ``signoff sim signoff/hohvik.toml flow`` at commit e1a2f34 printed the
+The figures below are from ``make flow`` at commit ca1ff7e, on the routed layout with
+extracted parasitics. ``signoff sim signoff/hohvik.toml flow`` at the same commit printed the
 same three figures and passed the rows bist_setup_slack, bist_hold_slack and bist_route.
 
 ======  ===============  ==============  =====================================================
@@ -75,7 +75,7 @@ Detailed routing violations     0
 Cells (without fill)            280, 37 of them flip-flops
 Cell area                       4,131 um2 (34% of the core)
 Die area                        21,386 um2
-Run time                        147 s wall, 242 s CPU (2 cores)
+Run time                        153 s wall, 252 s CPU (2 cores)
 ==============================  =====================================
 
 Notes
