@@ -24,3 +24,8 @@ export CTS_BUF_DISTANCE = 100
 # FILL
 # The platform's list has decap cells, which are left out here.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# PINS
+# Pins on the top and bottom edges only. With pins on the west edge, the clock pin sat against
+# the power ring on Metal3, and the detailed router cleared that spacing only in its last iteration.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
