@@ -40,6 +40,7 @@ The settings are in flow/config.mk:
 - routing tracks on the 0.48 by 0.42 um cell grid on Metal1 to Metal5 (flow/tracks.tcl) and a
   global routing layer adjustment of 0.3 (flow/fastroute.tcl)
 - filler cells without decap cells
+- pins on the top and bottom edges only (``PLACE_PINS_ARGS``)
 
 Timing
 ------
@@ -54,15 +55,15 @@ detailed router's last one in 5_2_route.log.
 Results
 -------
 
-The figures below are from ``make flow`` at commit ca1ff7e, on the routed layout with
-extracted parasitics. ``signoff sim signoff/hohvik.toml flow`` at the same commit printed the
-same three figures and passed the rows bist_setup_slack, bist_hold_slack and bist_route.
+The figures below are from ``flow/run_flow.sh`` at commit 93eff7c, on the routed layout with
+extracted parasitics. ``signoff sim signoff/hohvik.toml flow`` at commit ca1ff7e, with pins on
+every edge, passed the rows bist_setup_slack, bist_hold_slack and bist_route.
 
 ======  ===============  ==============  =====================================================
 Corner  Setup (ns)       Hold (ns)       Worst hold path
 ======  ===============  ==============  =====================================================
-slow    14.408           0.292           ``ack_sync[0]`` to ``ack_sync[1]``
-fast    15.328           0.124           ``ack_sync[0]`` to ``ack_sync[1]``
+slow    14.453           0.293           ``ack_sync[0]`` to ``ack_sync[1]``
+fast    15.373           0.124           ``ack_sync[0]`` to ``ack_sync[1]``
 ======  ===============  ==============  =====================================================
 
 The worst setup check at both corners is the recovery of ``rst_n`` at a register. No slew,
@@ -73,9 +74,9 @@ Figure                          Value
 ==============================  =====================================
 Detailed routing violations     0
 Cells (without fill)            280, 37 of them flip-flops
-Cell area                       4,131 um2 (34% of the core)
+Cell area                       4,139 um2 (34% of the core)
 Die area                        21,386 um2
-Run time                        153 s wall, 252 s CPU (2 cores)
+Run time                        75 s wall (2 cores)
 ==============================  =====================================
 
 Notes
@@ -83,9 +84,9 @@ Notes
 
 - Synthesis keeps one register for ``d``, since all 16 bits always carry the same value, and
   recodes the six states one-hot.
-- From its 3rd iteration (counted from 0) to its 19th, the detailed router left two violations,
-  which its reports after the 5th, 10th and 15th show as Metal3 spacing between ``clk`` and
-  ``VDD`` at the west edge of the die. The 20th iteration, its last, cleared them. A change of
-  floorplan or pin placement may leave them in, and bist_route will then fail.
+- With pins on every edge, the detailed router left two violations from its 3rd iteration
+  (counted from 0) to its 19th, which its reports show as Metal3 spacing between ``clk`` and
+  ``VDD`` at the west edge of the die, and only its 20th and last iteration cleared them. With
+  pins on the top and bottom edges it has no violation after its 3rd iteration.
 - Only the stock flow and OpenSTA were run. DRC, LVS, an equivalence check and a gate-level
   simulation of the routed netlist were not.
