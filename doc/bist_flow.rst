@@ -73,7 +73,7 @@ capacitance or fanout limit is broken at either corner, and ``check_setup`` is c
 Figure                          Value
 ==============================  =====================================
 Detailed routing violations     0
-Cells (without fill)            280, 37 of them flip-flops
+Cells (without fill, ca1ff7e)   280, 37 of them flip-flops
 Cell area                       4,139 um2 (34% of the core)
 Die area                        21,386 um2
 Run time                        75 s wall (2 cores)
