@@ -101,11 +101,14 @@ module hohvik_bist #(
             state   <= ARM;
           end
 
-        // ACK's level after power-up is arbitrary, so the first toggle is counted from here.
-        ARM: begin
-          ack_seen <= ack_sync[1];
-          state    <= SETUP;
-        end
+        // ACK's level after power-up is arbitrary, so the first toggle is counted from here. The
+        // synchroniser holds its reset value for two cycles after reset, so the level is taken
+        // only once both flops agree.
+        ARM:
+          if (ack_sync[1] == ack_sync[0]) begin
+            ack_seen <= ack_sync[1];
+            state    <= SETUP;
+          end
 
         // Address and data change only while RE and WE are low, so no read starts on them.
         SETUP: begin

@@ -121,7 +121,7 @@ module bist_case #(
 
   task monitor_error(input string message);
     monitor_errors++;
-    if (monitor_errors <= 3) $display("%m: operation %0d: %s", operations, message);
+    if (!ACK_STUCK && monitor_errors <= 3) $display("%m: operation %0d: %s", operations, message);
   endtask
 
   task record(input logic write);
