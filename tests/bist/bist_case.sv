@@ -124,13 +124,17 @@ module bist_case #(
     if (!ACK_STUCK && monitor_errors <= 3) $display("%m: operation %0d: %s", operations, message);
   endtask
 
+  function string kind(input logic write);
+    if (write) return "write";
+    return "read";
+  endfunction
+
   task record(input logic write);
     if (operations >= OPERATIONS)
       monitor_error("extra operation");
     else if (write !== expected_write[operations] || a !== expected_address[operations])
-      monitor_error($sformatf("%s at %0d, expected %s at %0d", write ? "write" : "read", a,
-                              expected_write[operations] ? "write" : "read",
-                              expected_address[operations]));
+      monitor_error($sformatf("%s at %0d, expected %s at %0d", kind(write), a,
+                              kind(expected_write[operations]), expected_address[operations]));
     else if (write && d !== {16{expected_value[operations]}})
       monitor_error($sformatf("wrote %h, expected all %b", d, expected_value[operations]));
     operations++;
