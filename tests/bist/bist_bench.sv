@@ -20,6 +20,10 @@ module bist_bench;
   bist_case #(.ACK_POWERUP(1'b0)) typical_ack0 (.clk, .rst_n);
   bist_case #(.ACK_POWERUP(1'b1)) typical_ack1 (.clk, .rst_n);
   bist_case #(.ACK_POWERUP(1'b1), .START_CYCLES(20)) typical_ack1_late (.clk, .rst_n);
+  bist_case #(.ACK_POWERUP(1'b0), .SLOW(1'b1), .TOGGLE_NS(30))
+      slow_toggle_in_reset_clock8 (.clk(fast_clk), .rst_n);
+  bist_case #(.ACK_POWERUP(1'b1), .SLOW(1'b1), .TOGGLE_NS(60), .START_CYCLES(3))
+      slow_toggle_before_start_clock8 (.clk(fast_clk), .rst_n);
   bist_case #(.ACK_POWERUP(1'b0), .SLOW(1'b1)) slow_ack0 (.clk, .rst_n);
   bist_case #(.ACK_POWERUP(1'b1), .SLOW(1'b1)) slow_ack1 (.clk, .rst_n);
   bist_case #(.ACK_POWERUP(1'b0), .SLOW(1'b1)) slow_ack0_clock8 (.clk(fast_clk), .rst_n);
@@ -37,6 +41,8 @@ module bist_bench;
     repeat (CYCLES) @(posedge clk);
     $display("access %.3f ns typical, %.3f ns slow",
              typical_ack0.timing.memory.ACCESS_NS, slow_ack0.timing.memory.ACCESS_NS);
+    $display("ACK after the toggle %b and %b", slow_toggle_in_reset_clock8.ack_before_start,
+             slow_toggle_before_start_clock8.ack_before_start);
 
     typical_ack0.judge(passed);        failures += !passed;
     typical_ack1.judge(passed);        failures += !passed;
@@ -45,6 +51,8 @@ module bist_bench;
     slow_ack1.judge(passed);           failures += !passed;
     slow_ack0_clock8.judge(passed);    failures += !passed;
     slow_ack1_clock8.judge(passed);    failures += !passed;
+    slow_toggle_in_reset_clock8.judge(passed);     failures += !passed;
+    slow_toggle_before_start_clock8.judge(passed); failures += !passed;
     stuck0_word5_bit3.judge(passed);   failures += !passed;
     stuck1_word10_bit12.judge(passed); failures += !passed;
     missing_ack.judge(passed);         failures += !passed;

@@ -8,7 +8,8 @@ module bist_case #(
     parameter int STUCK_ROW    = -1,     // no stuck cell when negative
     parameter int STUCK_BIT    = 0,
     parameter bit STUCK_VALUE  = 1'b0,
-    parameter bit ACK_STUCK    = 1'b0    // ACK held at its power-up level
+    parameter bit ACK_STUCK    = 1'b0,   // ACK held at its power-up level
+    parameter int TOGGLE_NS    = 0       // an ACK toggle before the start, as on a supply ramp
 ) (
     input logic clk,
     input logic rst_n
@@ -66,11 +67,23 @@ module bist_case #(
     initial force timing.memory.ACK = ACK_POWERUP;
   end
 
+  // A variable keeps its forced value after release, so this is one toggle.
+  if (TOGGLE_NS > 0) begin : ramp
+    initial begin
+      #(TOGGLE_NS);
+      force timing.memory.ACK = !ACK_POWERUP;
+      release timing.memory.ACK;
+    end
+  end
+
   // START
+  logic ack_before_start;
+
   initial begin
     @(posedge rst_n);
     repeat (START_CYCLES) @(posedge clk);
     #2 bist_en = 1'b1;
+    ack_before_start = ack;
   end
 
   // EXPECTED MARCH C- OPERATIONS
