@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout picture unit pending signoff sweeps test clean
+.PHONY: all layout picture unit pending signoff bist sweeps test clean
 
 all: layout
 	signoff sim signoff/hohvik.toml macro --corner tt
@@ -20,6 +20,11 @@ unit:
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# SEQUENCER
+# March C- bench on the model and the reset test, in Icarus Verilog.
+bist:
+	$(PYTHON) -m hohvik.bist_bench
 
 pending:
 	@echo "== signoff/pending"

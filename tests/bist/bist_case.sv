@@ -181,12 +181,14 @@ module bist_case #(
   // OUTCOME
   logic fail_seen = 1'b0;                // FAIL high or unknown at any edge after the start
   int   done_rises = 0;
+  int   cycles = 0;                      // from BIST_EN to the first DONE
   logic last_done = 1'b0;
 
   always @(posedge clk)
     if (bist_en) begin
       if (fail !== 1'b0) fail_seen <= 1'b1;
       if (done === 1'b1 && last_done !== 1'b1) done_rises <= done_rises + 1;
+      if (done_rises == 0) cycles <= cycles + 1;
       last_done <= done;
     end
 
@@ -210,8 +212,8 @@ module bist_case #(
     if (violations != 0) passed = 1'b0;
     if (!ACK_STUCK && (monitor_errors != 0 || operations != OPERATIONS)) passed = 1'b0;
 
-    $display("%m %s: done %b (%0d rises), fail %b, fail_address %0d, %0d operations, %0d port errors, %0d rule violations",
-             passed ? "pass" : "FAIL", done, done_rises, fail, fail_address, operations,
+    $display("%m %s: done %b (%0d rises, %0d cycles), fail %b, fail_address %0d, %0d operations, %0d port errors, %0d rule violations",
+             passed ? "pass" : "FAIL", done, done_rises, cycles, fail, fail_address, operations,
              monitor_errors, violations);
   endtask
 
