@@ -128,6 +128,7 @@ make test      # everything from source, the unit tests, the pending list, signo
 make layout    # build/gds/replica_column.gds from layout/replica_column.py
 make picture   # doc/replica_column.png from that GDS
 make sweeps    # outside CI: crossings, 300-sample column runs, address skew, TMARGIN screen, doc/sweeps.rst
+make bist      # March C- bench and reset test of the BIST sequencer on the model, in Icarus
 ```
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -140,6 +141,7 @@ The tools it needs:
   Only its last line `SIGNOFF PASS` is a sign-off.
 - KLayout's Python module with the kit's PCells (`$PYTHON_EXE`, else `python3`).
 - Python 3 with NumPy, and pytest for the unit tests.
+- Icarus Verilog 13 for the BIST bench (`iverilog -g2012`, `vvp`).
 - GNU make.
 
 ## Layout of the repository
@@ -147,11 +149,12 @@ The tools it needs:
 | Path | Contents |
 |---|---|
 | cells/ | One leaf block a file: bitcell, row_decoder, wordline_driver, precharge, sense_latch, write_driver, transition_detector, enable_register, timing_control, power_on, replica_column |
+| rtl/ | The March C- BIST sequencer (doc/bist.rst) |
 | layout/ | The KLayout script that draws the replica column, and the script of its picture |
 | macro/ | Hand-written assemblies with the estimated wire loads: the data column, the macro (`hohvik`) and the column slice of the column testbench |
 | benches/ | Hand-written ngspice testbenches |
 | hohvik/ | Python: the measurement scripts that signoff runs after a deck (SNM, write trip, macro check) and the sweeps runner |
 | sweeps/ | The crossing corners and the read-stack patches (deliberate test bugs) of `make sweeps` |
-| tests/ | Unit tests of the measurement scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | Unit tests of the measurement scripts, their inputs in tests/cases/, the BIST testbenches in tests/bist/, planted faults in tests/faults/ |
 | signoff/ | The configurations (hohvik, replica), the copy of the locked limits, and the pending list |
 | doc/ | Design review, design notes, blocks as built, replica layout, CPU time of each testbench |
