@@ -1,9 +1,3 @@
-"""Runs the March C- bench and the reset test of the BIST sequencer in Icarus Verilog.
-
-Prints failures = N and unknown_outputs = N, and exits non-zero if a compile or a simulation
-fails or a figure is missing.
-"""
-
 import os
 import pathlib
 import re

@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
 
-// One sequencer on one model, with a monitor of the operations at the model's ports.
 module bist_case #(
     parameter bit ACK_POWERUP  = 1'b0,
     parameter bit SLOW         = 1'b0,   // 8 ns access instead of the model's defaults
@@ -162,6 +161,9 @@ module bist_case #(
       if ((last_re === 1'b1 && re !== 1'b1 || last_we === 1'b1 && we !== 1'b1)
           && ack === ack_at_start)
         monitor_error("RE or WE fell before ACK toggled");
+      // The sequencer's compare passes an unknown bit, so it is caught here.
+      if (last_re === 1'b1 && re !== 1'b1 && $isunknown(q))
+        monitor_error($sformatf("Q %h unknown at the end of a read", q));
 
       if (we === 1'b1 && last_we !== 1'b1) begin
         ack_at_start = ack;
