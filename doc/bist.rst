@@ -159,8 +159,9 @@ A case counts as one failure if anything goes wrong in it:
 - The model's rule_violations is not 0.
 - The port monitor finds an operation out of order. It takes the starts at the model's pins as
   the model does and compares them with the 160 operations of March C- (kind, address and write
-  word). It also flags A or D moving while WE is high, RE and WE both high, and RE or WE falling
-  before ACK has toggled. The monitor is not judged in the missing-ACK case.
+  word). It also flags A or D moving while WE is high, RE and WE both high, RE or WE falling
+  before ACK has toggled, and an unknown bit on Q at the end of a read, which the sequencer's
+  own compare lets pass. The monitor is not judged in the missing-ACK case.
 
 tests/bist/bist_reset.sv holds two sequencers with bist_en low. One has ack and q driven to
 known levels, the other leaves them undriven (X). Reset is asserted between clock edges, while
@@ -176,7 +177,7 @@ without corners.
 Results
 -------
 
-From ``signoff sim signoff/hohvik.toml bist`` at commit cb0f63b, logic simulation of the
+From ``signoff sim signoff/hohvik.toml bist`` at commit bccb753, logic simulation of the
 sequencer and the real-number model. The flow rows of the sequencer (setup, hold, routing) have
 no bench yet.
 
@@ -288,6 +289,6 @@ Planted fault
 -------------
 
 tests/faults/bist_element_direction.patch runs element 3 upwards. With it applied to a copy of the
-tree, ``signoff sim signoff/hohvik.toml bist`` gave ``failures = 11``. Only missing_ack passed.
+tree at commit bccb753, ``signoff sim signoff/hohvik.toml bist`` gave ``failures = 11``. Only missing_ack passed.
 The stuck cells were still found at words 5 and 10, and every other case failed on the 32
 operations of element 3 in the port monitor.
