@@ -145,12 +145,12 @@ reset, are absorbed.
 Testbench
 ---------
 
-tests/bist/bist_bench.sv places twelve sequencer and model pairs side by side (tests/bist/bist_case.sv)
-and judges each after 4000 cycles of the 20 ns clock. The typical cases use the model's
+tests/bist/bist_bench.sv places twelve sequencer and model pairs side by side
+(tests/bist/bist_case.sv) and judges each after 4000 cycles of the 20 ns clock. The typical cases use the model's
 defaults (2.11 ns access, ACK after 4.25 ns). The slow cases scale every stage by 8/2.11, so the
 access is 8 ns and ACK comes after 16.11 ns. Cells are stuck with a force on
-``word[K].bits[B]`` of the model, a missing ACK with a force on its ACK, and a toggle during power-up
-with a force and release of ACK.
+``word[K].bits[B]`` of the model, a missing ACK with a force on its ACK, and a toggle during
+power-up with a force and release of ACK.
 
 A case counts as one failure if anything goes wrong in it:
 
@@ -281,14 +281,14 @@ Every case ran 160 operations in March C- order with no port error and no rule v
 missing_ack, which stops after its first. The bench gave ``failures = 0``. The reset test gave
 ``unknown_outputs = 0``, with no unknown bit in either sequencer.
 
-Before ARM waited for the synchroniser, the bench of commit a87b253 gave three failures: slow_ack1_clock8
-and slow_toggle_in_reset_clock8 released every operation before ACK, and missing_ack failed at
-address 1 instead of 0.
+Before ARM waited for the synchroniser, the bench of commit a87b253 gave three failures.
+slow_ack1_clock8 and slow_toggle_in_reset_clock8 released every operation before ACK, and
+missing_ack failed at address 1 instead of 0.
 
 Planted fault
 -------------
 
-tests/faults/bist_element_direction.patch runs element 3 upwards. With it applied to a copy of the
-tree at commit bccb753, ``signoff sim signoff/hohvik.toml bist`` gave ``failures = 11``. Only missing_ack passed.
-The stuck cells were still found at words 5 and 10, and every other case failed on the 32
-operations of element 3 in the port monitor.
+tests/faults/bist_element_direction.patch runs element 3 upwards. With it applied to a copy of
+the tree at commit bccb753, ``signoff sim signoff/hohvik.toml bist`` gave ``failures = 11``.
+Only missing_ack passed. The stuck cells were still found at words 5 and 10, and every other
+case failed on the 32 operations of element 3 in the port monitor.

@@ -214,7 +214,8 @@ module bist_case #(
     if (violations != 0) passed = 1'b0;
     if (!ACK_STUCK && (monitor_errors != 0 || operations != OPERATIONS)) passed = 1'b0;
 
-    $display("%m %s: done %b (%0d rises, %0d cycles), fail %b, fail_address %0d, %0d operations, %0d port errors, %0d rule violations",
+    $display({"%m %s: done %b (%0d rises, %0d cycles), fail %b, fail_address %0d, ",
+              "%0d operations, %0d port errors, %0d rule violations"},
              passed ? "pass" : "FAIL", done, done_rises, cycles, fail, fail_address, operations,
              monitor_errors, violations);
   endtask

@@ -46,10 +46,10 @@ module bist_reset;
   task check;
     logic [OUTPUT_BITS - 1:0] outputs;
     outputs = {known_a, known_d, known_re, known_we, known_done, known_fail, known_fail_address};
-    for (int i = 0; i < OUTPUT_BITS; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) known_bad[i] = 1'b1;
+    for (int i = 0; i < OUTPUT_BITS; i++) if ($isunknown(outputs[i])) known_bad[i] = 1'b1;
     outputs = {floating_a, floating_d, floating_re, floating_we, floating_done, floating_fail,
                floating_fail_address};
-    for (int i = 0; i < OUTPUT_BITS; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) floating_bad[i] = 1'b1;
+    for (int i = 0; i < OUTPUT_BITS; i++) if ($isunknown(outputs[i])) floating_bad[i] = 1'b1;
   endtask
 
   int known_count;
