@@ -177,7 +177,7 @@ without corners.
 Results
 -------
 
-From ``signoff sim signoff/hohvik.toml bist`` at commit bccb753, logic simulation of the
+From ``signoff sim signoff/hohvik.toml bist`` at commit 22473cb, logic simulation of the
 sequencer and the real-number model. The flow rows of the sequencer (setup, hold, routing) have
 no bench yet.
 
@@ -289,6 +289,6 @@ Planted fault
 -------------
 
 tests/faults/bist_element_direction.patch runs element 3 upwards. With it applied to a copy of
-the tree at commit bccb753, ``signoff sim signoff/hohvik.toml bist`` gave ``failures = 11``.
+the tree at commit 22473cb, ``signoff sim signoff/hohvik.toml bist`` gave ``failures = 11``.
 Only missing_ack passed. The stuck cells were still found at words 5 and 10, and every other
 case failed on the 32 operations of element 3 in the port monitor.
