@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout picture flow bist unit pending signoff sweeps test clean
+.PHONY: all layout picture plots flow bist unit pending signoff sweeps test clean
 
 all: layout
 	signoff sim signoff/hohvik.toml macro --corner tt
@@ -14,6 +14,10 @@ layout:
 
 picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/replica_column.gds doc/replica_column.png
+
+# Datasheet curves from the run folders of the last `make signoff`, outside CI (needs matplotlib)
+plots:
+	$(PYTHON) -m hohvik.plots build/signoff/hohvik doc
 
 # SEQUENCER FLOW
 flow:

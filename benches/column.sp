@@ -97,6 +97,7 @@ Rgrid_low grid_low 0 1k
 .control
 set num_threads=1
 save v(rbl) v(xdut.sen) v(xdut.xcol.xsense.so) v(q) v(ack)
+save v(a0) v(re) v(xdut.rwl0) v(xdut.xreplica.rbl) v(xdut.le15)
 tran 500p $&tstop
 
 * MARGINS AT THE SEN EDGE
@@ -123,5 +124,11 @@ meas tran q_high find v(q) at=$&thigh_done
 meas tran q_low find v(q) at=$&tlow_done
 let latch_errors = (q_first lt $&half) + (q_high gt $&half) + (q_low lt $&half)
 print latch_errors
+
+* WAVEFORMS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+option numdgt=5
+wrdata column_waves.txt v(a0) v(re) v(xdut.rwl0) v(xdut.xreplica.rbl) v(xdut.sen) v(xdut.le15) v(rbl) v(q)
 .endc
 .end
