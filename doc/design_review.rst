@@ -111,9 +111,10 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - ACK's level after power-up is arbitrary, so a sequencer that assumes 0 runs one
        operation ahead.
      - serious
-     - ACK's initial level is documented as arbitrary. The sequencer must sample the
-       synchronised level before its first operation.
-     - Not built yet (pending: march_sequencer), whose bench must start with ACK at 0 and at 1.
+     - ACK's initial level is documented as arbitrary. The sequencer takes the synchronised
+       level as its reference before its first operation, once both synchroniser stages agree.
+     - bist_bench (doc/bist.rst): clean runs with ACK starting at 0 and at 1, and with ACK
+       toggling during and after reset.
    * - R11
      - The latch stayed open about 2.3 ns after SEN at ss_cold, so a cell with a third of its read
        current still read right with TMARGIN high.
@@ -226,8 +227,10 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        (benches/latch_capture.sp), through a delay that copies the latch's capture path.
      - latch row (column bench, LE out to the far column and back, 30 samples at five corners).
        In a 300-sample run at ss_cold every draw that started its reads latched the right word,
-       and the 8 latch errors were reads that never started. The capture bench times the flip
-       towards HOLD low only (pending: le_pulse_capture).
+       and the 8 latch errors were reads that never started. The capture bench times both
+       directions. After the latch resize the slower one takes 332 ps with four sigma at ss_cold
+       against a 416 ps pulse, so the pulse is wider than it needs to be (pending:
+       le_pulse_capture).
    * - R28
      - The latch samples about 0.8 ns after SEN, so TMARGIN gets the same grace.
      - medium
