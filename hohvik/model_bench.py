@@ -130,6 +130,8 @@ def read_access(waves, vdd):
         raise BenchError("no operation found on the column's pins")
 
     toggles = macro_check.toggles(time, waves["ack"], macro_check.ACK_LOW * vdd, macro_check.ACK_HIGH * vdd)
+    if None in toggles:
+        raise BenchError("an ACK toggle has no sample on either side of half VDD")
     access = []
     ack = {"read": [], "write": []}
     for index, (start, kind) in enumerate(starts):
