@@ -197,8 +197,8 @@ the model was given.
      - 0.025
      - schematic, blocks
 
-The whole model testbench took 104 CPU-seconds at tt and 122 at ss_cold, with the two corners
-running side by side, about 60 of them in the column run.
+The whole model testbench took 104 CPU-seconds at tt and 122 at ss_cold (user and system time
+of ``signoff sim``, the two corners running side by side).
 
 The column reads are started by RE. The macro testbench starts all reads after the first by an
 address change, whose detection takes longer (0.178 ns at tt and 0.569 ns at ss_cold against

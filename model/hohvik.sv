@@ -9,9 +9,9 @@ module hohvik #(
     // READ ACCESS STAGES
     parameter real T_DETECT_NS          = 0.15,   // start edge at the pin to transition pulse
     parameter real T_PULSE_NS           = 0.81,   // transition pulse width
-    parameter real T_WORDLINE_NS        = 0.35,   // pulse end to wordline and dummy wordline
-    parameter real T_REPLICA_NS         = 0.47,   // dummy wordline to SEN, TMARGIN low
-    parameter real T_REPLICA_TMARGIN_NS = 0.38,   // dummy wordline to SEN, TMARGIN high
+    parameter real T_WORDLINE_NS        = 0.35,   // pulse end to the dummy wordline enable DWL_EN
+    parameter real T_REPLICA_NS         = 0.47,   // DWL_EN to SEN, TMARGIN low
+    parameter real T_REPLICA_TMARGIN_NS = 0.38,   // DWL_EN to SEN, TMARGIN high
     parameter real T_LATCH_NS           = 0.16,   // SEN to the far latch's enable
     parameter real T_OUTPUT_NS          = 0.17,   // latch enable to Q
 
