@@ -129,6 +129,8 @@ make layout    # build/gds/replica_column.gds from layout/replica_column.py
 make picture   # doc/replica_column.png from that GDS
 make sweeps    # outside CI: crossings, 300-sample column runs, address skew, TMARGIN screen, doc/sweeps.rst
 make bist      # March C- bench and reset test of the BIST sequencer on the model, in Icarus
+make flow      # the sequencer through the stock OpenROAD flow, slacks at the slow and fast corners
+make plots     # outside CI: the datasheet's curves from the run folders of the last signoff run
 ```
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -141,7 +143,10 @@ The tools it needs:
   Only its last line `SIGNOFF PASS` is a sign-off.
 - KLayout's Python module with the kit's PCells (`$PYTHON_EXE`, else `python3`).
 - Python 3 with NumPy, and pytest for the unit tests.
-- Icarus Verilog 13 for the BIST bench (`iverilog -g2012`, `vvp`).
+- Icarus Verilog 13 for the model and the BIST bench (`iverilog -g2012`, `vvp`).
+- OpenROAD-flow-scripts with the ihp-sg13g2 platform (`$FLOW_HOME`, by default /opt/orfs/flow),
+  with Yosys (read_slang built in) and OpenROAD, for the sequencer's flow.
+- matplotlib for `make plots` only, which CI does not run.
 - GNU make.
 
 ## Layout of the repository
@@ -150,11 +155,13 @@ The tools it needs:
 |---|---|
 | cells/ | One leaf block a file: bitcell, row_decoder, wordline_driver, precharge, sense_latch, write_driver, transition_detector, enable_register, timing_control, power_on, replica_column |
 | rtl/ | The March C- BIST sequencer (doc/bist.rst) |
+| model/ | The real-number SystemVerilog model of the macro and its Icarus testbench (doc/model.rst) |
+| flow/ | The OpenROAD flow script of the sequencer, its configuration and constraints (doc/bist_flow.rst) |
 | layout/ | The KLayout script that draws the replica column, and the script of its picture |
 | macro/ | Hand-written assemblies with the estimated wire loads: the data column, the macro (`hohvik`) and the column slice of the column testbench |
 | benches/ | Hand-written ngspice testbenches |
-| hohvik/ | Python: the measurement scripts that signoff runs after a deck (SNM, write trip, macro check) and the sweeps runner |
+| hohvik/ | Python: the measurement scripts that signoff runs after a deck (SNM, write trip, macro check), the model and BIST benches, the sweeps runner and the plot script |
 | sweeps/ | The crossing corners and the read-stack patches (deliberate test bugs) of `make sweeps` |
 | tests/ | Unit tests of the measurement scripts, their inputs in tests/cases/, the BIST testbenches in tests/bist/, planted faults in tests/faults/ |
 | signoff/ | The configurations (hohvik, replica), the copy of the locked limits, and the pending list |
-| doc/ | Design review, design notes, blocks as built, replica layout, CPU time of each testbench |
+| doc/ | Datasheet, design review, design notes, blocks as built, replica layout, model, BIST and flow notes, CPU time of each testbench, and the datasheet's plots (drawn by `python3 -m hohvik.plots`) |
