@@ -781,3 +781,44 @@ bench).
 - Status: the copy keeps the old sizes, so the pulse stays at 416 ps against a capture plus four
   sigma of 332 ps. A copy that times HOLD rising through the same gate as the latch is needed
   to bring the pulse down to the capture time, and is not built.
+
+Sequencer one ACK behind after reset
+------------------------------------
+
+The first cut of the March C- sequencer took ACK's reference level in its ARM state straight
+from the second synchroniser stage. Both stages reset to 0, so for two clock edges after reset
+that stage still held 0 whatever ACK was. With ACK at 1 after power-up and BIST_EN raised within
+a cycle of the reset release, or with ACK toggling during reset, the sequencer took a stale level
+and counted an old toggle as the first operation's ACK.
+
+- Cause: the reference was taken before the synchroniser had settled.
+- Effect: the bist bench on the model (``signoff sim signoff/hohvik.toml bist``) gave 3 failures.
+  With an 8 ns clock and an 8 ns access, every read was compared before its own Q arrived, and
+  a missing ACK was reported at address 1 instead of 0.
+- Fix: ARM waits until both synchroniser stages agree before it takes the level. The same bench
+  then gives no failure. ACK must not toggle after the clock edge that takes BIST_EN's rise, so
+  BIST_EN is raised once the supply is up (doc/bist.rst).
+
+Route violations beside the power ring
+--------------------------------------
+
+With the sequencer's pins on every edge, the detailed router of the stock flow left two Metal3
+spacing violations between ``clk`` and ``VDD`` at the west edge of the die from its 3rd
+iteration to its 19th, and cleared them only in its 20th and last (``flow/run_flow.sh``).
+
+- Cause: the clock pin was placed against the power ring on Metal3.
+- Fix: pins go on the top and bottom edges only (``PLACE_PINS_ARGS`` in flow/config.mk). The
+  router then has no violation after its 3rd iteration, and the flow takes 75 s instead of
+  153 s on 2 cores.
+
+A block slip that the model follows
+-----------------------------------
+
+The planted circuit fault was first aimed at model_agreement. A transition detector device ten
+times too long moves the model and the transistors together, because the model takes its
+stages from the same faulty blocks: with the read-edge chain's second PMOS at 4.5 um instead of
+0.45 um, the model's access at ss_cold rose from 5.239 to 8.329 ns and the column's to 8.330 ns,
+an error of 0.016% (``signoff sim`` of the model bench on a patched copy, schematic). The fault
+is therefore aimed at the project row model_access, the specification's 8 ns access limit held
+by the model at ss_cold. A first try with the chain's first NMOS ten times too long reached only
+6.56 ns.
