@@ -10,10 +10,18 @@ class CpuTimeError(ValueError):
 
 
 def run_seconds(folder):
-    """Seconds from the deck being written to the last log line, post script included."""
+    """Seconds from the deck being written to the last log line, post script included.
+
+    A command testbench has no deck: its command line, written as it starts, takes the deck's
+    place, and its own log the run log's.
+    """
     folder = pathlib.Path(folder)
     deck = folder / "run.sp"
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+    names = ("run.log", "post.log")
+    if not deck.exists() and (folder / "command.log.cmd").exists():
+        deck = folder / "command.log.cmd"
+        names = ("command.log",)
+    logs = [folder / name for name in names if (folder / name).exists()]
     if not deck.exists() or not logs:
         raise CpuTimeError(f"{folder} has no deck or no log")
     seconds = max(log.stat().st_mtime for log in logs) - deck.stat().st_mtime
@@ -26,7 +34,8 @@ def bench_times(out):
     """Run times by bench, from OUT/spec/BENCH/RUN."""
     benches = {}
     for bench in sorted(path for path in pathlib.Path(out, "spec").glob("*") if path.is_dir()):
-        runs = [run for run in sorted(bench.iterdir()) if (run / "run.sp").exists()]
+        runs = [run for run in sorted(bench.iterdir())
+                if (run / "run.sp").exists() or (run / "command.log.cmd").exists()]
         if runs:
             benches[bench.name] = [run_seconds(run) for run in runs]
     if not benches:

@@ -42,3 +42,21 @@ def test_missing_log_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(CpuTimeError):
         bench_times(tmp_path)
+
+
+def test_command_testbench_is_command_line_to_its_log(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m hohvik.model_bench\n")
+    (folder / "command.log").write_text("access_error_pct = 0.8\n")
+    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "command.log", (1125.0, 1125.0))
+    assert bench_times(tmp_path) == {"model": [pytest.approx(125.0)]}
+
+
+def test_command_testbench_without_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("flow/run_flow.sh\n")
+    with pytest.raises(CpuTimeError):
+        run_seconds(folder)
