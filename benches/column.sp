@@ -94,6 +94,13 @@ Vgrid_low grid_low 0 PULSE(0 1m {t0+5*cyc+1n} 100p 100p 100p 400p {ngrid})
 Rgrid_high grid_high 0 1k
 Rgrid_low grid_low 0 1k
 
+* A second grid covers the end of the macro's supply ramp, from 26 to 46 ns. Sample 5 at
+* ss_cold stopped there with "timestep too small" on the WE driver's output at 43.8 ns, and
+* with breakpoints every 100 ps it finishes. Sample 1 gave the same margins to 0.01 mV with and
+* without them.
+Vgrid_ramp grid_ramp 0 PULSE(0 1m 26n 100p 100p 100p 400p 50)
+Rgrid_ramp grid_ramp 0 1k
+
 .control
 set num_threads=1
 save v(rbl) v(xdut.sen) v(xdut.xcol.xsense.so) v(q) v(ack)

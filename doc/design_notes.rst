@@ -614,6 +614,20 @@ macro and the kit drivers ramped together from 5 to 45 ns.
   finishes its ramp, as in the power-up testbench. All three draws then finished (hand reruns),
   and sample 1 gave the same figures within 0.4 mV.
 
+A further 300-sample run at ss_cold, with the drivers powered first and the resized latch,
+stopped in sample 5 with "timestep too small" at 43.8 ns (time step 6e-22 s) on WE, the output of
+its kit driver, while the macro's supply was at 0.87 V.
+
+- Cause: not found. The collapse comes in the last few ns of the macro's ramp with every input
+  held low, and which draw it hits moves with any change in the circuit (sample 5 had finished
+  with another copy of the capture path in the timing control).
+- Attempts on sample 5 (hand reruns of its deck): a 1e-16 charge tolerance finished it but cost
+  1.7 times the CPU time of sample 1 (112 against 65 s), reltol=1e-4 finished it at 2.4 times,
+  and a 1e-15 shunt capacitance finished it but moved sample 1's low margin by 6.7%.
+- Fix: a grid of breakpoints every 100 ps from 26 to 46 ns, where the macro's ramp ends, as the
+  reads already have. Sample 5 then finishes (low margin 328.5 mV, against 328.6 mV with the
+  1e-16 tolerance), and sample 1 gives the same margins to 0.01 mV at about 15% more CPU time.
+
 Sense latch capture in both directions
 --------------------------------------
 
