@@ -165,7 +165,9 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - The column testbench sets ``chgtol=1e-15`` and powers the kit drivers before the macro.
        With the tolerance alone 3 of 300 draws at ss_cold still stopped on an input driver while
        both supplies ramped, and all three finished with the drivers powered first (hand reruns).
-       The 300 draws have not been rerun with it (pending: column_any_seed).
+       A later 300-draw run stopped once more, in sample 5 at 43.8 ns on WE, and a breakpoint
+       grid over the end of the macro's ramp made it finish. The cause is not found, and the
+       300 draws have not been rerun with the grid (pending: column_any_seed).
      - read-margin and latch rows (every one of the 150 column runs must give a figure).
    * - R19
      - The trip point was found through an ideal switch on the read bitline.
