@@ -3,8 +3,9 @@
 Sweeps outside CI
 =================
 
-Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-22 at commit caeae78, from
-the run folders of ``make sweeps`` (schematic netlists with the replica column extracted
+Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-22 at commit c0223af, from
+the run folders of ``make sweeps`` made at commit 8bb1c64 to 73bbe13, whose circuits are those of c0223af (the column testbench got its breakpoint grid over the supply ramp later)
+(schematic netlists with the replica column extracted
 from its layout; the crossings and the screen on nominal devices). Every figure is the
 worse one over the runs of its sweep. A run that gave no figure is listed as failed.
 
@@ -38,7 +39,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ss_hot_low
      - low_margin_mv
-     - 374.2
+     - 377.4
      - ss_hot_low
      - 1 of 1
    * - powerup_ss_hot_low
@@ -63,7 +64,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ff_hot_low
      - high_margin_mv
-     - 398.9
+     - 397.5
      - ff_hot_low
      - 1 of 1
    * - column_ff_hot_low
@@ -73,7 +74,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ff_hot_low
      - low_margin_mv
-     - 342.5
+     - 343.6
      - ff_hot_low
      - 1 of 1
    * - powerup_ff_hot_low
@@ -98,7 +99,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ss_cold_bcs
      - high_margin_mv
-     - 514
+     - 513.9
      - ss_cold_bcs
      - 1 of 1
    * - column_ss_cold_bcs
@@ -108,7 +109,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ss_cold_bcs
      - low_margin_mv
-     - 355.5
+     - 358.3
      - ss_cold_bcs
      - 1 of 1
    * - powerup_ss_cold_bcs
@@ -133,7 +134,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ff_hot_wcs
      - high_margin_mv
-     - 509.7
+     - 508.1
      - ff_hot_wcs
      - 1 of 1
    * - column_ff_hot_wcs
@@ -143,7 +144,7 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_ff_hot_wcs
      - low_margin_mv
-     - 539.6
+     - 540
      - ff_hot_wcs
      - 1 of 1
    * - powerup_ff_hot_wcs
@@ -158,46 +159,40 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 1 of 1
    * - column_300_ss_cold
      - high_margin_mv
-     - 496.7
-     - ss_cold_sample_300
-     - 297 of 300
+     - 498.6
+     - ss_cold_sample_82
+     - 298 of 300
    * - column_300_ss_cold
-     - latch_errors
-     - 1
-     - ss_cold_sample_209
-     - 297 of 300
-   * - column_300_ss_cold
-     - low_margin_mv
-     - 214
-     - ss_cold_sample_49
-     - 289 of 300
-   * - column_300_fs_hot
-     - high_margin_mv
-     - 454
-     - fs_hot_sample_10
-     - 55 of 55
-   * - column_300_fs_hot
      - latch_errors
      - 0
-     - fs_hot_sample_1
-     - 55 of 55
-   * - column_300_fs_hot
+     - ss_cold_sample_1
+     - 298 of 300
+   * - column_300_ss_cold
      - low_margin_mv
-     - 324.6
-     - fs_hot_sample_30
-     - 55 of 55
+     - 248
+     - ss_cold_sample_231
+     - 298 of 300
+   * - skew_ff_hot
+     - bit_errors
+     - 0
+     - ff_hot
+     - 1 of 1
+   * - skew_ff_hot
+     - read_access_ns
+     - 2.081
+     - ff_hot
+     - 1 of 1
 
 Failed runs
 -----------
 
-- column_300_ss_cold: ss_cold_sample_187
-- column_300_ss_cold: ss_cold_sample_226
-- column_300_ss_cold: ss_cold_sample_82
+- column_300_ss_cold: ss_cold_sample_208
+- column_300_ss_cold: ss_cold_sample_5
 
 Not run
 -------
 
-- skew_ff_hot
+- column_300_fs_hot
 - screen_100_tmargin0
 - screen_100_tmargin1
 - screen_85_tmargin0

@@ -146,7 +146,7 @@ def commit():
     return result.stdout.strip() or "unknown"
 
 
-def write_report(path, sections, command, not_run=()):
+def write_report(path, sections, command, not_run=(), run_commit=None):
     lines = [
         ".. Written by hohvik/sweeps.py (make sweeps). Rerun it to renew the figures.",
         "",
@@ -154,7 +154,8 @@ def write_report(path, sections, command, not_run=()):
         "=================",
         "",
         f"Summarised by ``{command}`` on {datetime.date.today().isoformat()} at commit {commit()}, from",
-        "the run folders of ``make sweeps`` (schematic netlists with the replica column extracted",
+        f"the run folders of ``make sweeps`` made at commit {run_commit or commit()}",
+        "(schematic netlists with the replica column extracted",
         "from its layout; the crossings and the screen on nominal devices). Every figure is the",
         "worse one over the runs of its sweep. A run that gave no figure is listed as failed.",
         "",
@@ -187,6 +188,7 @@ def main(argv=None):
     parser.add_argument("--only", help="run the sweeps whose names start with this")
     parser.add_argument("--collect", action="store_true",
                         help="run nothing, summarise the run folders already under --out")
+    parser.add_argument("--run-commit", help="with --collect: the commit the runs were made at")
     args = parser.parse_args(argv)
 
     out_root = pathlib.Path(args.out)
@@ -206,7 +208,7 @@ def main(argv=None):
         sections.append((rows, failed, name))
     command = "python3 -m hohvik.sweeps" + (f" --only {args.only}" if args.only else "") + \
         (" --collect" if args.collect else "")
-    write_report(args.report, sections, command, not_run)
+    write_report(args.report, sections, command, not_run, args.run_commit if args.collect else None)
     return 0
 
 
