@@ -600,6 +600,9 @@ had none of them.
 - Not covered: reads started by an address change use the same kind of three-high gate and a
   shorter delay chain, and no testbench starts them under mismatch. The write start, a two-high
   NAND, worked in all 300 draws.
+- Rerun: in a new 300-draw run at ss_cold on the fixed circuits, every draw that finished
+  started and latched its three reads, with a worst low margin of 248 mV (sample 231), and two
+  draws stopped in the supply ramp (see the next section, doc/sweeps.rst).
 
 Column runs stopping late in the supply ramp
 --------------------------------------------

@@ -24,7 +24,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        replica's load is set on its extracted layout for about 330 mV of nominal low margin at
        sf_cold and ss_cold, 150 mV plus four sigma of the measured spread (see R12).
      - read_margin_low and read_margin_high at five corners with 30 samples (column bench).
-       The 300-sample run of ``make sweeps`` is not built yet.
+       In the 300-sample run at ss_cold of ``make sweeps`` the worst low margin of the 298 draws
+       that finished is 248 mV (doc/sweeps.rst).
    * - R2
      - A read of 0 at ss_cold. SEN reset the register one gate after opening LE, so the far
        latch closed before it opened.
@@ -229,7 +230,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        (benches/latch_capture.sp), through a delay that copies the latch's capture path.
      - latch row (column bench, LE out to the far column and back, 30 samples at five corners).
        In a 300-sample run at ss_cold every draw that started its reads latched the right word,
-       and the 8 latch errors were reads that never started. The capture bench times both
+       and the 8 latch errors were reads that never started. After the read-start fix every one
+       of the 298 draws that finished latched every word (doc/sweeps.rst). The capture bench times both
        directions. After the latch resize the slower one takes 332 ps with four sigma at ss_cold
        against a 416 ps pulse, so the pulse is wider than it needs to be (pending:
        le_pulse_capture).
