@@ -45,7 +45,7 @@ The settings are in flow/config.mk:
 Timing
 ------
 
-After routing, ``flow/timing.tcl`` runs in its own openroad session for each corner, with only
+After routing, ``flow/timing.tcl`` runs in its own openroad process for each corner, with only
 that corner's Liberty loaded. It reads the routed database, the SDC and the SPEF that the flow
 extracted with OpenRCX and the platform's rules, and propagates the clock. The script fails if
 a connected driver has no parasitics or no path is constrained. The clock tree's dummy loads have open outputs and are
