@@ -5,7 +5,7 @@ Hohvik power-up testbench: control path settles idle after a supply ramp, every 
 .csparam ramp={ramp}
 .csparam tstop={tstop}
 .csparam tquiet={ramp+60n}
-.csparam tmax={max(ramp/1000, 1n)}
+.csparam tmax={max(ramp/3000, 1n)}
 .csparam supply={vdd}
 
 * SUPPLIES
@@ -54,10 +54,13 @@ Rgrid grid 0 1k
 * Near threshold at ss_cold, steps sized by the default charge tolerance of 10 fC stride through
 * edges and then collapse ("timestep too small" at about 0.5 V of supply). The tight charge
 * tolerance and reltol, with steps of at most 1/1000 of the slow ramp, let all 60 draws at
-* ss_cold and sf_cold finish, where steps of 1/300 left 3 of 300 runs stopped.
+* ss_cold and sf_cold finish, where steps of 1/300 left 3 of 300 runs stopped. With the heavier
+* LE load of the resized latch, steps of 1/1000 left one run of 300 stopped (ss_cold, 10 us ramp,
+* sample 26, at 6.3 us on WE), and a 0.1 fC tolerance left three others. Steps of at most 1/3000
+* of the slow ramp let all 300 finish.
 .option reltol=1e-4 chgtol=1e-15
 
-* The time step may grow to 1/1000 of the slow ramp, because a run costs by activity and not by
+* The time step may grow to 1/3000 of the slow ramp, because a run costs by activity and not by
 * simulated time. Idle is judged against the supply at each instant: RWEN, PRE_B and SEN low, and
 * the replica bitline within 5% of the supply. bad is high until the supply reaches 90% and
 * wherever the path is not idle, so its last fall is the settling time. A path that is not idle at

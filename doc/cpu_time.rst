@@ -1,33 +1,36 @@
 CPU time of each testbench
 ==========================
 
-The table is from CI run F, the last whole CI run (``bash .ci/run`` in a fresh clone with an empty
-HOME, 2026-12-22, commit b9095ef), written by
-``python3 -m hohvik.cpu_time build/signoff/hohvik build/signoff/replica``. Each run is one
-single-threaded ngspice process, and signoff ran eight at a time, so the time from a run's deck to
-its last log line stands for its CPU time. ``time`` gave 454.8 CPU-minutes (user and system) for
-the whole of .ci/run and 83.2 minutes of wall time on 8 cores. The table's sum is 19% higher than
-that, because a column study on the same machine took one or two more cores during run F, so each
-run's wall time exceeds its CPU time.
+The table is from CI run G, the last whole CI run (``bash .ci/run`` in a fresh clone with an empty
+HOME, 2026-12-22, commit c0223af), written by ``python3 -m hohvik.cpu_time build/signoff/hohvik``.
+Each ngspice run is one single-threaded process, and signoff ran eight at a time, so the time from
+a run's deck (or a command's command line) to its last log line stands for its CPU time. The
+model bench runs its block decks, Icarus and the column deck one after another, and the flow
+bench runs OpenROAD on 2 cores, so its CPU time is up to twice the figure. ``time`` gave 575.2
+CPU-minutes (user and system) for the whole of .ci/run and 93.1 minutes of wall time on 8 cores.
+A column study outside CI shared the machine for the last 11 minutes of the run.
 
 ========== ====== ================= ================= ==========
 Testbench  Runs   Mean per run (s)  Longest run (s)   Sum (min)
 ========== ====== ================= ================= ==========
-column     150    76.3              98.4              190.7
-energy     1      449.2             449.2             7.5
-macro      11     1643.5            1708.0            301.3
-powerup    300    7.0               15.5              34.8
-snm        250    0.8               1.3               3.1
-write      250    1.0               1.3               4.0
-replica    5      15.1              15.3              1.3
-all        967                                        542.7
+bist       1      0.5               0.5               0.0
+column     150    87.6              113.3             219.1
+energy     1      459.7             459.7             7.7
+flow       1      92.1              92.1              1.5
+macro      11     1621.6            1706.4            297.3
+model      2      137.0             140.7             4.6
+powerup    300    6.6               12.7              33.1
+snm        250    0.6               0.8               2.6
+write      250    0.9               1.2               3.6
+all        966                                        569.5
 ========== ====== ================= ================= ==========
 
-The planted bitcell fault reran the write bench in a copy (27 s), and the replica configuration's
-DRC, LVS, extraction and layout fault took about 25 s more. Every run gave a figure.
+The three planted faults of signoff/hohvik.toml took 164 s more. Run G ended with SIGNOFF FAIL
+because one power-up run stopped (doc/design_notes.rst), so signoff/replica.toml was not run in
+it. Run separately on the same clone, the replica configuration took REPLICA_TIME.
 
-The budget is 200 CPU-minutes for the whole sign-off, and run F is 2.3 times over it. The macro
+The budget is 200 CPU-minutes for the whole sign-off, and run G is 2.9 times over it. The macro
 runs take most of it: about 46,000 Newton iterations each at the 1 fC charge tolerance, the
 loosest that keeps the read access within 1% of a tight run (doc/design_notes.rst, Whole sign-off
-over its CPU budget). Run E, the CI run before the read-start fix and the power-on cell, with no
-other work on the machine, took 359.7 CPU-minutes.
+over its CPU budget). A column run's mean rose from 76.3 s in run F to 87.6 s, and the breakpoint
+grid over the supply ramp added about 15% to one in a hand rerun. Run F (commit b9095ef) took 454.8 CPU-minutes and run E 359.7.

@@ -206,6 +206,19 @@ other draws, and steps of 1/300 with it still left 4 of 30.
   so did the 120 runs of seed 7 at ss_cold and sf_cold. Every run settles within 0.005 ns of the
   supply reaching 90%.
 
+In CI run G (commit c0223af) one of the 300 runs stopped again, at ss_cold with the 10 us ramp
+(sample 26), at 6.3 us on WE with a 1e-20 s step, while the supply was near the power-on release.
+The run failed the power-up row, and with it the whole sign-off.
+
+- Cause: not found. The latch resize had added LE load in the testbench, and which draw stops
+  moves with any change in the circuit.
+- Attempts: a 0.1 fC charge tolerance finished sample 26 (hand rerun) but left three other runs
+  of 300 stopped (tt sample 18 and two at sf_cold, all on the slow ramp). Steps of at most 1/2000
+  of the ramp also finished sample 26.
+- Fix: steps of at most 1/3000 of the slow ramp, with the 1 fC tolerance. All 300 runs finished
+  and settled within 0.005 ns (``signoff sim`` of the power-up bench, schematic, commit after
+  c0223af), at 54.1 CPU-minutes against 33.1 in run G.
+
 Replica fired after the data bitline had discharged
 ---------------------------------------------------
 
