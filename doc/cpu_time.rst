@@ -27,7 +27,10 @@ all        966                                        569.5
 
 The three planted faults of signoff/hohvik.toml took 164 s more. Run G ended with SIGNOFF FAIL
 because one power-up run stopped (doc/design_notes.rst), so signoff/replica.toml was not run in
-it. Run separately on the same clone, the replica configuration took REPLICA_TIME.
+it. Run separately on the same clone, the replica configuration took 31 s of wall time and 1.7
+CPU-minutes, and ended SIGNOFF PASS. The power-up bench now takes steps of at most 1/3000 of its
+slow ramp, and its 300 runs took 54.1 CPU-minutes by the same measure (``signoff sim`` at commit
+c2eee20, seven runs at a time).
 
 The budget is 200 CPU-minutes for the whole sign-off, and run G is 2.9 times over it. The macro
 runs take most of it: about 46,000 Newton iterations each at the 1 fC charge tolerance, the

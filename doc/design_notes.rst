@@ -216,8 +216,8 @@ The run failed the power-up row, and with it the whole sign-off.
   of 300 stopped (tt sample 18 and two at sf_cold, all on the slow ramp). Steps of at most 1/2000
   of the ramp also finished sample 26.
 - Fix: steps of at most 1/3000 of the slow ramp, with the 1 fC tolerance. All 300 runs finished
-  and settled within 0.005 ns (``signoff sim`` of the power-up bench, schematic, commit after
-  c0223af), at 54.1 CPU-minutes against 33.1 in run G.
+  and settled within 0.005 ns (``signoff sim`` of the power-up bench, schematic, commit
+  c2eee20), at 54.1 CPU-minutes against 33.1 in run G.
 
 Replica fired after the data bitline had discharged
 ---------------------------------------------------
