@@ -28,8 +28,8 @@ The end of LE, taken back from beyond the far column, resets the register on a r
 of the internal pulse does so on a write. The wordline falls, precharge and the write drivers
 return once the dummy wordline's far end is low, and ACK toggles after the replica bitline has
 recovered. A power-on cell holds the register reset and the replica precharge until the supply
-passes 0.61 to 0.75 V (power-up testbench in CI run F, 10 us ramp, every corner and mismatch
-sample, schematic), and a SEN level
+passes 0.61 to 0.75 V (power-up testbench rerun at commit c2eee20, 10 us ramp, every corner
+and mismatch sample, schematic), and a SEN level
 resets a register that landed set while the replica bitline was still low.
 
 The replica column is drawn in KLayout from the kit's PCells (doc/replica_column.rst) and
@@ -39,46 +39,55 @@ corners. Every other block is simulated from its schematic with estimated wire l
 
 ## Results
 
-Run F is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
-b9095ef) of 2026-12-22: `signoff run` of signoff/hohvik.toml on the schematics with the replica
-column extracted from its layout (capacitance only), then of signoff/replica.toml. Every figure
-below is from that run, and every transistor figure is from the schematic netlists with the
-extracted replica. It ended SIGNOFF OPEN for hohvik, with every failure on the pending
-list (the model and BIST rows, which have no bench yet), and SIGNOFF PASS for the replica.
+CI run G is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
+c0223af) of 2026-12-22: `signoff run` of signoff/hohvik.toml on the schematics with the replica
+column extracted from its layout (capacitance only). It ended SIGNOFF FAIL, because one of the
+300 power-up runs stopped with "timestep too small", so the run did not go on to
+signoff/replica.toml, which we then ran on the same clone (SIGNOFF PASS). Every other row of
+hohvik was met. The power-up testbench was fixed and its row rerun in full (below). Every figure
+below is from that run, except the power-up and replica rows, as marked. Transistor figures are from the schematic netlists with the extracted
+replica, model figures from the real-number model in Icarus, and logic figures from Icarus and
+the OpenROAD flow.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt, both patterns | met |
-| function | 0 bits | 0 bits | all five corners, both patterns | met |
-| read_access (extracted replica) | 8 ns | 5.586 ns | ss_cold pattern 0 | met |
-| read_margin_low | 150 mV | 167.1 mV | sf_cold sample 30, all 150 runs | met |
-| read_margin_high | 150 mV | 453.2 mV | fs_hot sample 10, all 150 runs | met |
-| hold_snm | 150 mV | 297.2 mV | ff_hot sample 29 | met |
-| write_margin | 100 mV | 184.31 mV | sf_cold sample 22 | met |
-| standby_leakage | 0.5 uA | 0.084 uA | tt | met |
-| access_energy | 2.5 pJ | 1.771 pJ | tt, every word and ACK checked | met |
-| standby_leakage_hot (stretch) | 15 uA | 7.86 uA | ff_hot | met |
-| read_access_typical_0v9 (stretch) | 5 ns | 3.995 ns | tt, 0.9 V | met |
-| latch (project row) | 0 reads | 0 | all 150 column runs | met |
-| powerup (project row) | 30 ns | 0.005 ns | all 300 runs; POR released at 0.612 to 0.754 V on the 10 us ramp | met |
-| replica sen_delay (replica configuration, extracted) | 2.5 ns | 1.536 ns | ss_cold; DRC, LVS and the layout fault | met |
-| model_agreement, bist rows | | no bench yet | | pending |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt, both patterns | schematic | met |
+| function | 0 bits | 0 bits | all five corners, both patterns | schematic | met |
+| read_access | 8 ns | 5.483 ns | ss_cold pattern=0 | schematic, extracted replica | met |
+| read_margin_low | 150 mV | 167.1 mV | sf_cold sample 30, all 150 runs | schematic, extracted replica | met |
+| read_margin_high | 150 mV | 453.2 mV | fs_hot sample 10, all 150 runs | schematic, extracted replica | met |
+| hold_snm | 150 mV | 297.2 mV | ff_hot vdd=0.9 sample 29 | schematic | met |
+| write_margin | 100 mV | 184.31 mV | sf_cold vdd=0.9 sample 22 | schematic | met |
+| standby_leakage | 0.5 uA | 0.084 uA | tt | schematic, extracted replica | met |
+| access_energy | 2.5 pJ | 1.766 pJ | tt, every word and ACK checked | schematic, extracted replica | met |
+| standby_leakage_hot | 15 uA (stretch) | 7.97 uA | ff_hot | schematic, extracted replica | met (stretch, gates nothing) |
+| read_access_typical_0v9 | 5 ns (stretch) | 3.937 ns | tt, 0.9 V | schematic, extracted replica | met (stretch, gates nothing) |
+| model_agreement | 15 % | 0.77 % | tt (tt and ss_cold) | model against the column testbench | met |
+| model_access (project row) | 8 ns | 5.239 ns | ss_cold | model | met |
+| bist_bench | 0 failures | 0 | 12 cases | model and sequencer RTL, Icarus | met |
+| bist_reset | 0 bits | 0 | both reset cases | sequencer RTL, Icarus | met |
+| bist_setup_slack | 0 ns | 14.448 ns | slow and fast, 5% derate | routed sequencer, OpenSTA | met |
+| bist_hold_slack | 0 ns | 0.147 ns | slow and fast, 5% derate | routed sequencer, OpenSTA | met |
+| bist_route | 0 | 0 | detailed routing | OpenROAD flow | met |
+| latch (project row) | 0 reads | 0 reads | all 150 column runs | schematic, extracted replica | met |
+| powerup (project row) | 30 ns | 0.005 ns | all 300 runs of a rerun of the row at commit c2eee20; in CI run G one run stopped | schematic, extracted replica | missed in CI run G, met in the rerun |
+| sen_delay (replica configuration) | 2.5 ns | 1.536 ns | ss_cold; DRC, LVS and the layout fault | extracted layout | met |
 
-Per corner (run F; access and ACK from the macro testbench, margins worst of 30 samples of the
-column testbench, both with the extracted replica):
+Per corner (CI run G; access and ACK from the macro testbench, margins worst of 30 samples of the
+column testbench, both schematic with the extracted replica):
 
 | Corner | Read access | Start to ACK | Low margin | High margin |
 |---|---|---|---|---|
-| tt | 2.109 ns | 4.253 ns | 458.3 mV | 566.7 mV |
-| ss_cold | 5.586 ns | 11.361 ns | 254.9 mV | 498.9 mV |
-| ff_hot | 1.837 ns | 3.577 ns | 485.3 mV | 492.0 mV |
-| sf_cold | 4.011 ns | 8.338 ns | 167.1 mV | 457.4 mV |
-| fs_hot | 4.103 ns | 8.184 ns | 321.8 mV | 453.2 mV |
+| tt | 2.097 ns | 4.253 ns | 458.3 mV | 566.7 mV |
+| ss_cold | 5.483 ns | 11.356 ns | 254.8 mV | 499.0 mV |
+| ff_hot | 1.840 ns | 3.577 ns | 484.9 mV | 492.0 mV |
+| sf_cold | 3.924 ns | 8.338 ns | 167.1 mV | 457.4 mV |
+| fs_hot | 4.085 ns | 8.184 ns | 321.7 mV | 453.2 mV |
 
-Run F took 83.2 minutes of wall time and 454.8 CPU-minutes (user and system) on 8 cores, against a
+CI run G took 93.1 minutes of wall time and 575.2 CPU-minutes (user and system) on 8 cores, against a
 budget of 200 CPU-minutes, so the budget is missed (doc/cpu_time.rst has each testbench, and
-doc/design_notes.rst the three attempts). `make sweeps` ran before the last circuit changes, and
-doc/sweeps.rst says what it covers.
+doc/design_notes.rst the three attempts). doc/sweeps.rst has the sweeps of `make sweeps`, and
+doc/datasheet.rst every figure with its testbench, corner and source.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet, and the parts
 of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
@@ -108,7 +117,7 @@ The port rules that the testbenches keep:
   releases up to 4.4 ns after a 40 ns ramp (`signoff sim` of the power-up testbench before
   run F, ss_cold, 30 samples, schematic).
 
-| Supply | Cycle time (start to start) | Worst start to ACK in run F |
+| Supply | Cycle time (start to start) | Worst start to ACK in CI run G |
 |---|---|---|
 | 0.9 V | 18 ns | 11.36 ns (ss_cold), 8.13 ns (tt) |
 | 1.2 V | 8 ns | 4.25 ns (tt) |
@@ -116,9 +125,11 @@ The port rules that the testbenches keep:
 
 The cycle was set as 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at
 that supply, measured with `signoff sim` of the macro testbench before the LE pulse was added
-(13.06, 4.87 and 3.98 ns), so run F's ACK comes with more room. A read absorbs up to 0.87 ns of
-address skew, the transition pulse width at ff_hot (`signoff sim` of benches/address_pulse.sp
-on the circuits of run F, schematic, nominal devices; no row runs it in CI).
+(13.06, 4.87 and 3.98 ns), so the ACK of run G comes with more room. A read absorbs up to
+0.87 ns of address skew, the transition pulse width at ff_hot (`signoff sim` of
+benches/address_pulse.sp on the circuits of run F, which are those of run G in the transition
+detector, schematic, nominal devices; no row runs it in CI). A read with 0.4 ns of skew at ff_hot
+read the final word with no bit error (`make sweeps`, doc/sweeps.rst).
 
 ## Use
 
