@@ -1,0 +1,190 @@
+Hohvik datasheet
+================
+
+Hohvik is a 256-bit asynchronous SRAM macro in IHP SG13G2, 16 words of 16 bits, for an
+automotive body controller. Each bit is a 10T cell with a decoupled single-ended read port. An
+operation starts on an input edge, is timed by a replica bitline and ends by itself, so the
+macro has no clock, and ACK toggles once at the end of every read and write. It works from
+0.9 V to 1.32 V and from -40 C to 125 C on the kit's sg13_lv devices. A March C- sequencer
+(doc/bist.rst) tests it through its own ports.
+
+Figures from transistor simulation come from the schematic netlists of every block with the
+replica column extracted from its layout (capacitance only), and name the run that made them.
+CI run G is the last whole CI run (``bash .ci/run`` in a fresh clone with an empty HOME, commit
+c0223af). It met every row but the power-up row, where one run of 300 stopped. That testbench
+was fixed and its row rerun, and the replica configuration was run on the same clone. Model figures come from the real-number model (doc/model.rst) with its parameters
+from block simulations at the same corner.
+
+Ports
+-----
+
+========== ========= ====================================================================
+Port       Direction Function
+========== ========= ====================================================================
+A[3:0]     in        Word address
+D[15:0]    in        Write data
+Q[15:0]    out       Latched read word, held until the next read completes
+RE         in        Read enable. A rising edge, or an address change while RE is high
+                     and WE is low, starts a read
+WE         in        Write enable. A rising edge starts a write, and WE high blocks reads
+TMARGIN    in        Static test pin. High adds 15 replica stacks, so SEN comes early
+ACK        out       Toggles once at the end of every read and write
+VDD, VSS   supply    0.9 V to 1.32 V
+========== ========= ====================================================================
+
+Port rules
+----------
+
+- A and D are set up before WE rises and held while WE is high, and WE stays high until ACK
+  toggles.
+- RE is low before A changes for a write and until WE falls. Otherwise the address change
+  starts a read that the write then cuts short.
+- A new operation starts only after ACK has toggled for the previous one. An earlier start may
+  be lost.
+- ACK's level after power-up is arbitrary, and ACK can toggle while the supply ramps. A
+  controller that waits for ACK samples its level before the first operation.
+- The first operation starts at least 35 ns after the supply is up.
+- TMARGIN is static. Margins are specified with TMARGIN low.
+
+Read timing
+-----------
+
+A read started by RE. Address bits that change within one transition pulse give one read of
+the final address.
+
+::
+
+   A      ==X=========================================================X===
+   RE     __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+   ATD    ____/‾‾‾‾‾‾‾\___________________________________________________
+   RWL    ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________
+   RBL    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (replica)
+   SEN    _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________
+   LE     ______________________/‾‾\______________________________________
+   Q      ========================X=======================================
+   ACK    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+            |<------ read access ------->|
+            |<----------------- start to ACK ------------------->|
+
+Write timing
+------------
+
+A write started by WE. LE stays low, so Q keeps the last word read.
+
+::
+
+   A, D   ==X=========================================================X===
+   WE     ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   ATD    ______/‾‾‾‾‾‾‾\_________________________________________________
+   WWL    ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________
+   SEN    _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________
+   ACK    ______________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+          |setup|<---------------- start to ACK --------->|         |hold|
+
+Timing
+------
+
+Read access is from the start edge at the pin to Q at half the supply, the worse of the two
+data patterns, from the macro testbench (``macro``) with kit drivers on every input.
+
+.. csv-table::
+   :header: "Corner", "Read access", "Start to ACK", "Cycle used (start to start)", "Source"
+
+   "tt", "2.097 ns", "4.253 ns", "8 ns", "CI run G, macro"
+   "ss_cold", "5.483 ns", "11.356 ns", "18 ns", "CI run G, macro"
+   "ff_hot", "1.840 ns", "3.577 ns", "6 ns", "CI run G, macro"
+   "sf_cold", "3.924 ns", "8.338 ns", "18 ns", "CI run G, macro"
+   "fs_hot", "4.085 ns", "8.184 ns", "18 ns", "CI run G, macro"
+   "tt, 0.9 V", "3.937 ns", "8.130 ns", "18 ns", "CI run G, macro (stretch row)"
+
+The specification's limit is 8 ns at 0.9 V, slow and cold. The cycle at each supply is 1 ns of
+setup and hold around WE plus 1.25 times the longest start to ACK at the slowest corner of that
+supply (13.06 ns at ss_cold, 4.87 ns at tt and 3.95 ns at ff_hot), measured with the macro
+testbench before the LE pulse was added. ACK is now earlier than those figures.
+
+.. csv-table::
+   :header: "Figure", "Value", "Source"
+
+   "Setup of A and D before WE rises", "0.5 ns", "applied by the macro and column testbenches, which meet every row with it; not characterised for a minimum"
+   "Hold of A and D after WE falls", "0.5 ns", "as applied, as above"
+   "Address skew absorbed by a read", "0.87 ns", "transition pulse at ff_hot, benches/address_pulse.sp, nominal devices, schematic; no row runs it in CI"
+   "Power-on release", "0.61 to 0.75 V", "powerup testbench, rerun of its row at commit c2eee20, 10 us ramp, every corner and 30 samples, schematic"
+   "Control path idle after the ramp", "0.005 ns", "powerup testbench, rerun of its row at commit c2eee20, worst of 300 runs, schematic (in CI run G one run stopped before the fix)"
+
+Margins and power
+-----------------
+
+.. csv-table::
+   :header: "Figure", "Limit", "Worst", "Where and source"
+
+   "Read margin, discharging bitline", "150 mV", "167.1 mV", "sf_cold sample 30, column testbench, 30 samples at each corner, CI run G"
+   "Read margin, high bitline", "150 mV", "453.2 mV", "fs_hot sample 10, column testbench, as above"
+   "Hold SNM at 0.9 V", "150 mV", "297.2 mV", "ff_hot vdd=0.9 sample 29, snm testbench, 50 samples at each corner, CI run G, schematic"
+   "Write margin at 0.9 V", "100 mV", "184.31 mV", "sf_cold vdd=0.9 sample 22, write testbench, 50 samples at each corner, CI run G, schematic"
+   "Standby current", "0.5 uA", "0.084 uA", "tt, macro testbench, CI run G"
+   "Standby current, hot (stretch row)", "15 uA", "7.97 uA", "ff_hot, macro testbench, CI run G"
+   "Access energy", "2.5 pJ", "1.766 pJ", "tt, energy testbench, every word and ACK checked, CI run G"
+
+Model
+-----
+
+The model testbench (``model``) measures each stage on its block at the corner, writes the
+parameters, and runs one write and one read in Icarus and on the column testbench (CI run G,
+schematic with the extracted replica). Its reads start on RE, so its access is shorter than the
+macro's, whose reads start on an address change. The stages, margins and standby are from the
+schematic block runs (the replica extracted), and the rows marked model from the model in Icarus.
+
+.. csv-table::
+   :header: "Figure", "tt", "ss_cold", "Unit"
+
+   "Read access, model", "2.081", "5.239", "ns"
+   "Read access, transistors (column testbench)", "2.065", "5.223", "ns"
+   "Model against transistors (model_agreement, at most 15 %)", "0.77", "0.31", "%"
+   "Read access with TMARGIN high, model", "1.985", "4.937", "ns"
+   "T_DETECT, start edge to ATD", "0.138", "0.446", "ns"
+   "T_PULSE, transition pulse", "0.990", "1.842", "ns"
+   "T_WORDLINE, pulse end to DWL_EN", "0.138", "0.433", "ns"
+   "T_REPLICA, DWL_EN to SEN", "0.496", "1.576", "ns"
+   "T_LATCH, SEN to LE at the far latch", "0.125", "0.370", "ns"
+   "T_OUTPUT, LE to Q", "0.194", "0.571", "ns"
+   "Read start to ACK, model", "4.301", "11.168", "ns"
+   "Write start to ACK, model", "3.924", "10.254", "ns"
+   "Low margin, nominal devices", "522.5", "358.3", "mV"
+   "Low margin with TMARGIN high, nominal devices", "231.5", "145.7", "mV"
+   "High margin, nominal devices", "579.9", "513.9", "mV"
+   "Hold SNM at 0.9 V, nominal devices", "382.2", "414.1", "mV"
+   "Write margin at 0.9 V, nominal devices", "321.3", "252.3", "mV"
+   "Standby, sum of the blocks", "0.069", "0.025", "uA"
+
+Area
+----
+
+Area is reported and never binding. Only the replica column is drawn: its layout covers
+7,770.3 um2 (replica configuration, run on the clone of CI run G). The array and the other blocks are
+simulated from their schematics with estimated wire loads and have no layout. The March C-
+sequencer, placed and routed by the OpenROAD flow, has 4,139 um2 of cells on a 21,386 um2 die
+(doc/bist_flow.rst).
+
+Curves
+------
+
+The plots are drawn by ``python3 -m hohvik.plots`` (``make plots``) from the run folders of
+CI run G, and the layout picture by ``layout/picture.py`` (``make picture``).
+
+.. figure:: butterfly_0v9.png
+
+   Hold butterfly at tt and 0.9 V, sample 1 of the snm testbench, schematic.
+
+.. figure:: read_ss_cold.png
+
+   Read of a stored 1 at ss_cold, 0.9 V and -40 C, sample 1 of the column testbench, schematic
+   with the extracted replica.
+
+.. figure:: access_corners.png
+
+   Read access at each corner, the worse of the two patterns, macro testbench, schematic with
+   the extracted replica.
+
+.. figure:: replica_column.png
+
+   The replica column as drawn.
