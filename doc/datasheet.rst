@@ -182,8 +182,8 @@ CI run G, and the layout picture by ``layout/picture.py`` (``make picture``).
 
 .. figure:: access_corners.png
 
-   Read access at each corner, the worse of the two patterns, macro testbench, schematic with
-   the extracted replica.
+   Read access at each corner (tt at 1.2 V and 27 C, ff_hot at 1.32 V and 125 C, the others at
+   0.9 V), the worse of the two patterns, macro testbench, schematic with the extracted replica.
 
 .. figure:: replica_column.png
 
