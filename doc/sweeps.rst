@@ -3,8 +3,8 @@
 Sweeps outside CI
 =================
 
-Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-22 at commit c0223af, from
-the run folders of ``make sweeps`` made at commit 8bb1c64 to 73bbe13, whose circuits are those of c0223af (the column testbench got its breakpoint grid over the supply ramp later)
+Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-23 at commit 08f6d01, from
+the run folders of ``make sweeps`` made at commit 8bb1c64 to 73bbe13, and d9a315f for column_300_fs_hot, all with the circuits of c0223af (the column testbench got its breakpoint grid over the supply ramp after the ss_cold column runs and before the fs_hot ones)
 (schematic netlists with the replica column extracted
 from its layout; the crossings and the screen on nominal devices). Every figure is the
 worse one over the runs of its sweep. A run that gave no figure is listed as failed.
@@ -172,6 +172,21 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 248
      - ss_cold_sample_231
      - 298 of 300
+   * - column_300_fs_hot
+     - high_margin_mv
+     - 453.2
+     - fs_hot_sample_10
+     - 300 of 300
+   * - column_300_fs_hot
+     - latch_errors
+     - 0
+     - fs_hot_sample_1
+     - 300 of 300
+   * - column_300_fs_hot
+     - low_margin_mv
+     - 321.7
+     - fs_hot_sample_30
+     - 300 of 300
    * - skew_ff_hot
      - bit_errors
      - 0
@@ -192,7 +207,6 @@ Failed runs
 Not run
 -------
 
-- column_300_fs_hot
 - screen_100_tmargin0
 - screen_100_tmargin1
 - screen_85_tmargin0
