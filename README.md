@@ -34,8 +34,9 @@ resets a register that landed set while the replica bitline was still low.
 
 The replica column is drawn in KLayout from the kit's PCells (doc/replica_column.rst) and
 simulated from its capacitance extraction in every macro and column run. Its stacks are set so
-that a nominal data bitline is about 330 mV below the sensing trip point at SEN at the slow
-corners. Every other block is simulated from its schematic with estimated wire loads.
+that a nominal data bitline is well below the sensing trip point at SEN at the slow corners
+(358.3 mV at ss_cold with nominal devices, model testbench in CI run G, schematic with the
+extracted replica). Every other block is simulated from its schematic with estimated wire loads.
 
 ## Results
 
@@ -117,7 +118,7 @@ The port rules that the testbenches keep:
   releases up to 4.4 ns after a 40 ns ramp (`signoff sim` of the power-up testbench before
   run F, ss_cold, 30 samples, schematic).
 
-| Supply | Cycle time (start to start) | Worst start to ACK in CI run G |
+| Supply | Cycle time (start to start) | Worst start to ACK in CI run G (macro testbench, schematic, extracted replica) |
 |---|---|---|
 | 0.9 V | 18 ns | 11.36 ns (ss_cold), 8.13 ns (tt) |
 | 1.2 V | 8 ns | 4.25 ns (tt) |
