@@ -47,9 +47,10 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - serious
      - A write starts only on WE's rising edge. The transition detector gives no pulse for an
        address change while WE is high, and A and D must be stable while WE is high.
-     - The address-skew read of ``make sweeps`` (benches/skew.sp, 0.4 ns of skew at ff_hot).
-       It is built but has not been run on the final tree (pending: sweeps), and the datasheet's
-       input timing table is still to come (pending: datasheet).
+     - The address-skew read of ``make sweeps`` (benches/skew.sp, 0.4 ns of skew at ff_hot): 0 bit
+       errors and 2.081 ns on the circuits of commit c0223af (doc/sweeps.rst, schematic with the
+       extracted replica, nominal devices). The datasheet gives the absorbed skew (the transition
+       pulse at ff_hot) and the port rules.
    * - R5
      - A late read at ss_cold looks finished to the BIST, so a stuck-at cell is reported at the
        wrong address.
@@ -92,8 +93,7 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - serious
      - Port rule: RE must be low before A changes for a write and until WE falls, and WE stays
        high until ACK toggles.
-     - The benches keep to the rule. The datasheet that states it is not written yet
-       (pending: datasheet).
+     - The benches keep to the rule, and the port rules of the README and the datasheet state it.
    * - S2
      - A read that starts at the permitted cycle time finds the replica 45 mV low, so SEN comes
        early and the low margin shrinks. A column bench with relaxed spacing hides this.
