@@ -49,26 +49,22 @@ XRST RST rst_opb por_b VDD VSS tc_nand2
 
 * RECOVERY DELAY
 * SEN falls when the replica bitline passes its trip point on the way up, not when it is back at VDD.
-* The idle signal is delayed on its rising edge only, by long-channel stages that track the replica precharge.
-XQUIET quiet RWEN DWL_FAR SEN VDD VSS tc_nor3
-XQD1 quiet_d1 quiet VDD VSS tc_slow
-XQD2 quiet_d2 quiet_d1 VDD VSS tc_slow
-XQD3 quiet_d3 quiet_d2 VDD VSS tc_slow
-XQD4 quiet_d4 quiet_d3 VDD VSS tc_slow
-XIDLEB idleb quiet quiet_d4 VDD VSS tc_nand2
+* quiet rises through a long-channel PMOS stack that tracks the replica precharge, and falls at once.
+XQUIET quiet RWEN DWL_FAR SEN VDD VSS tc_quiet
+XIDLEB idleb quiet VDD VSS tc_inv
 XIDLE idle idleb VDD VSS tc_inv
 
 * ACK TOGGLE
 * Positive-edge flip-flop on idle with its inverted output fed back. Its power-up level is arbitrary.
-XCKB ckb idle VDD VSS tc_inv
-XTG1 ack_d master ckb idle VDD VSS tc_tgate
+* idleb serves as the flip-flop's inverted clock.
+XTG1 ack_d master idleb idle VDD VSS tc_tgate
 XM1 masterb master VDD VSS tc_inv
 XM2 master_fb masterb VDD VSS tc_weak
-XTG2 master_fb master idle ckb VDD VSS tc_tgate
-XTG3 masterb slave idle ckb VDD VSS tc_tgate
+XTG2 master_fb master idle idleb VDD VSS tc_tgate
+XTG3 masterb slave idle idleb VDD VSS tc_tgate
 XS1 slaveb slave VDD VSS tc_inv
 XS2 slave_fb slaveb VDD VSS tc_weak
-XTG4 slave_fb slave ckb idle VDD VSS tc_tgate
+XTG4 slave_fb slave idleb idle VDD VSS tc_tgate
 XFB ack_d slaveb VDD VSS tc_inv
 XACK ACK slave VDD VSS tc_drive
 .ends timing_control
@@ -84,10 +80,6 @@ XN Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ 16 columns plus 15 fF of wire in ab
 XP Y A VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ rise matched to fall
 .ends tc_drive
 
-.subckt tc_slow Y A VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ long channel sets the stage delay, no capacitor
-XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ same length, centred trip point
-.ends tc_slow
 
 .subckt tc_weak Y A VDD VSS
 XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.5u $ feedback keeper, loses to a transmission gate
@@ -122,14 +114,15 @@ XPA Y A p1 VDD sg13_lv_pmos w=1.2u l=0.13u $ two in series, doubled
 XPB p1 B VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ two in series, doubled
 .ends tc_nor2
 
-.subckt tc_nor3 Y A B C VDD VSS
-XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of three
+
+.subckt tc_quiet Y A B C VDD VSS
+XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of three, ends idle at once
 XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of three
 XNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one NMOS of three
-XPA Y A p1 VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series, only drives the delay chain
-XPB p1 B p2 VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series
-XPC p2 C VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ three in series
-.ends tc_nor3
+XPA Y A p1 VDD sg13_lv_pmos w=0.3u l=0.5u $ three in series, long and narrow, sets the recovery delay with the gate area of the first cut
+XPB p1 B p2 VDD sg13_lv_pmos w=0.3u l=0.5u $ three in series
+XPC p2 C VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ three in series
+.ends tc_quiet
 
 .subckt tc_capture Y A VDD VSS
 XPS so_b A VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ the latch's sense buffer

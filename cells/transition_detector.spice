@@ -78,15 +78,42 @@ XP18 hold re_edge_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within th
 XP19 hold we_edge_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ charges hold within the shortest change pulse
 
 * PULSE STRETCHER
-* hold discharges through a long device that is always on. It fights the
-* start devices only while a start is active and draws nothing when idle.
-* A start during the discharge recharges hold, so the pulse ends one width
-* after the last start.
-XN13 hold VDD VSS VSS sg13_lv_nmos w=0.15u l=2.4u $ sets the pulse width, which must cover the row decoder at every corner
+* hold is held low through a long device that is always on. It fights the start devices only
+* while a start is active and draws nothing when idle.
+XN13 hold VDD VSS VSS sg13_lv_nmos w=0.15u l=2.4u $ keeps hold low when idle, weak so a short start still charges it
 XN14 hold_n hold VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ three times the PMOS, so hold_n falls fully before hold decays; at 0.3 um a draw in 40 at ss_cold gave a runt ATD
 XP20 hold_n hold VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds hold_n high while the supply ramps
+
+* DECODER COPY
+* A quarter-size copy of the row decoder's select path (predecode NOR2, row NAND2 and inverter,
+* with their loads) starts when hold_n falls, with the hold inverter in place of the address
+* inverter. When it has settled, hold discharges as soon as no start is active, so the pulse
+* lasts one decoder delay or one start, whichever ends later, at every corner.
+XCOPY hold_n settled VDD VSS td_decoder_copy
+XN24 hold settled VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ weaker than one start PMOS, so an active start keeps hold up
 
 * OUTPUT
 XP21 ATD hold_n VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ 10 fF plus the register input
 XN15 ATD hold_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ as wide as the PMOS, holds ATD low while the supply ramps
 .ends transition_detector
+
+.subckt td_decoder_copy A Y VDD VSS
+
+* PREDECODE
+XP1 mid A VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ quarter of the predecode series pair
+XP2 line VSS mid VDD sg13_lv_pmos w=0.9u l=0.13u $ quarter of the predecode series pair
+XN1 line A VSS VSS sg13_lv_nmos w=0.25u l=0.13u $ quarter of the predecode pull-down
+XN2 line VSS VSS VSS sg13_lv_nmos w=0.25u l=0.13u $ the other pull-down, off
+XLP1 VDD line VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ with the row NAND, a quarter of four row NANDs
+XLN1 VSS line VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ with the row NAND, a quarter of four row NANDs
+
+* ROW GATE
+XP3 dec_b line VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ quarter of the row NAND
+XP4 dec_b VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ the other PMOS, off
+XN3 dec_b line nmid VSS sg13_lv_nmos w=0.15u l=0.13u $ quarter of the row NAND series pair
+XN4 nmid VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ quarter of the row NAND series pair
+XP5 Y dec_b VDD VDD sg13_lv_pmos w=0.35u l=0.13u $ quarter of the row inverter
+XN5 Y dec_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ quarter of the row inverter
+XLP5 VDD Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ with the discharge device, a quarter of a wordline driver's DEC gates
+XLN5 VSS Y VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ with the discharge device, a quarter of a wordline driver's DEC gates
+.ends td_decoder_copy
