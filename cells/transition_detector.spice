@@ -87,8 +87,8 @@ XP20 hold_n hold VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds hold_n high while t
 * DECODER COPY
 * A quarter-size copy of the row decoder's select path (predecode NOR2, row NAND2 and inverter,
 * with their loads) starts when hold_n falls, with the hold inverter in place of the address
-* inverter. When it has settled, hold discharges as soon as no start is active, so the pulse
-* lasts one decoder delay or one start, whichever ends later, at every corner.
+* inverter. Once it has settled, hold discharges as soon as no start is active, so the pulse
+* ends after the copy and after the last start, whichever is later, with a short decay.
 XCOPY hold_n settled VDD VSS td_decoder_copy
 XN24 hold settled VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ weaker than one start PMOS, so an active start keeps hold up
 

@@ -10,6 +10,14 @@ The leaf blocks follow the plan's block table. These ports and structures differ
    * - Block
      - As built
      - Why
+   * - transition_detector
+     - The pulse ends when a quarter-size copy of the row decoder's select path (predecode NOR2,
+       row NAND2 and inverter, with their loads) has settled and no start is active. The copy
+       starts with the pulse and then discharges the stretcher node through a device weaker
+       than one start device.
+     - A long-channel stretcher alone made the pulse twice the decoder delay or more at every
+       corner. With the copy the pulse lasts the last start plus a short decay at least, and
+       covers the decoder by 1.47 to 2.06 times (see Transition pulse from a decoder copy).
    * - timing_control
      - Gains an output RST that resets the enable register and an input POR from the power-on
        cell. Its ports are RWEN ATD WE SEN LE_FAR DWL_FAR POR RD_EN WR_EN DWL_EN PRE_B WEN LE RST
@@ -17,7 +25,9 @@ The leaf blocks follow the plan's block table. These ports and structures differ
      - LE is a pulse from SEN, as long as a copy of the far latch's capture path plus margin. The
        reset is a level: POR, or the delayed SEN with LE and LE_FAR both low, so a read resets
        after the end of LE_FAR and a write at the end of the pulse. The plan's table had no port
-       for either.
+       for either. The recovery delay is the quiet gate's own long-channel PMOS stack, and the
+       ACK flip-flop takes the idle NAND's output as its inverted clock, so the recovery and ACK
+       path has five nodes fewer than the first cut.
    * - power_on
      - A new leaf with ports POR VDD VSS: a comparator between an hv NMOS with the full supply as
        gate drive and an lv NMOS with half of it, which releases POR at 0.61 to 0.75 V on a slow
@@ -33,9 +43,8 @@ The leaf blocks follow the plan's block table. These ports and structures differ
      - Predecodes with NOR2 gates on true and complement address lines, then a NAND2 and an
        inverter per row.
      - One stage fewer than NAND2 and inverter predecoders. A to DEC takes 0.78 ns at ss_cold
-       in a standalone decoder testbench (schematic, not kept in the repository). The transition
-       pulse covers it by 2.0 times at ss_cold and 4.9 times at ff_hot (benches/address_pulse.sp,
-       schematic, nominal devices, decoder delay measured from the address pin).
+       in a standalone decoder testbench (schematic, not kept in the repository), and 0.57 ns from
+       the address pin in the address testbench.
    * - replica_column
      - Five replica stacks, 15 TMARGIN stacks and ten off stacks on the replica bitline in two
        columns, with a dummy stack at each end of each column, the dummy wordline driver (sized as
