@@ -852,3 +852,161 @@ an error of 0.016% (``signoff sim`` of the model bench on a patched copy, schema
 is therefore aimed at the project row model_access, the specification's 8 ns access limit held
 by the model at ss_cold. A first try with the chain's first NMOS ten times too long reached only
 6.56 ns.
+
+Transition pulse from a decoder copy
+------------------------------------
+
+The transition pulse ended when the stretcher node (hold) had decayed through an always-on
+0.15 um by 2.4 um NMOS to the low trip point of the inverter after it. A read started by an
+address change gave 1.490 ns at ss_cold and 0.871 ns at ff_hot, against a decoder delay of
+0.572 and 0.133 ns from the address pin, so the pulse covered the decoder by 2.61 and 6.53 times
+(``signoff sim`` of the address testbench at commit e0b01e1, schematic, nominal devices). A read
+started by RE gave 1.85 ns at ss_cold (hand rerun of the same deck with a measure on the RE
+edge). The stretcher slows by 1.7 times from ff_hot to ss_cold and the decoder by 4.3 times, so
+the stretcher's relative margin is largest at ff_hot, not at ss_cold.
+
+- Cause: the width was the start plus a long decay. The start itself (the change pulse of a
+  bit, about 0.55 ns at ss_cold, or the read-edge pulse, about 0.75 ns) already covers most of
+  the decoder, and the decay added 0.9 to 1.3 ns on top.
+- Attempt: a half-size copy of the decoder's select path after hold_n, with the output gate a
+  NAND2 of hold_n and the copy, and the decay device shortened to 0.6 um. The shorter device
+  held a change start to 0.76 V on hold, and ATD rose only to 0.44 V, a runt (hand rerun of the
+  address deck, ss_cold, nominal). With the decay device at 1.2 um the address-started pulse
+  grew to 1.69 ns, because the copy came after the decay instead of in place of it.
+- Attempt: static NAND3 and NOR2 gates in place of the wired start devices, with the NOR2 sized
+  as a predecoder. The 0.48 ns change pulse lifted the NAND3 output only to 0.73 V (0.6 um
+  PMOS) or 0.57 V (1.2 um PMOS, larger load), and no address start was detected at ss_cold,
+  while the read-edge start gave 1.08 ns. The wired start devices with their small node are
+  kept.
+- Fix: the start side is unchanged (start devices, the 2.4 um device that keeps hold low, the
+  0.9 um hold inverter). A quarter-size copy of the decoder's select path (predecode NOR2, row
+  NAND2 and inverter, with a quarter of their loads) starts when hold_n falls, and once it has
+  settled, a 0.15 um by 0.3 um NMOS discharges hold. That device is weaker than one start PMOS,
+  so an active start keeps hold up, and the pulse ends a short decay after the later of the
+  copy and the last start. The copy settles 0.27 ns after ATD rises at ss_cold, so there the
+  starts set the width.
+
+``signoff sim`` of the address testbench at commit d26d4a9, schematic, nominal devices:
+
+========= ========== =========== ===== ================
+Corner    Pulse (ns) Decode (ns) Cover A to enable (ns)
+========= ========== =========== ===== ================
+ss_cold   0.892      0.572       1.56  1.734
+sf_cold   0.614      0.417       1.47  1.222
+fs_hot    0.632      0.352       1.80  1.206
+tt        0.338      0.183       1.85  0.624
+ff_hot    0.275      0.133       2.06  0.490
+========= ========== =========== ===== ================
+
+The read-started pulse at ss_cold is 0.968 ns (model testbench's detector deck, ``signoff sim``
+of the model bench at ss_cold on commit 36afcd0, schematic). The address skew that a read
+absorbs, the pulse width at ff_hot, falls from 0.87 to 0.28 ns. The model's read access at
+ss_cold fell from 5.239 to 4.384 ns, the column testbench's is 4.362 ns, and the model error is
+0.50% at ss_cold and 1.64% at tt (same run).
+
+With mismatch, 30 draws of the column testbench at ss_cold latched every word, with a low read
+margin of 293.5 to 419.3 mV and a high one of 503.7 to 523.4 mV (``signoff sim`` of the column
+bench at ss_cold, 30 samples, default seed, schematic, extracted replica, on a copy of the
+tree at commit 36afcd0 whose deck also printed the recovery and latch slack figures below).
+At ff_hot the 30 draws also latched every word, with a low read margin of 494.9 to 611.5 mV and
+a high one of 501.1 to 522.3 mV (the same command at ff_hot).
+The macro testbench at ss_cold, pattern 0, read every word with 0 bit errors, a read access of
+4.538 ns and a start to ACK of 10.359 ns, and at ff_hot, pattern 1, with 0 bit errors, 1.232 ns
+and 2.891 ns (``signoff sim`` of the macro bench with ``--at vdd`` set to the corner's supply,
+commit 36afcd0, schematic, extracted replica). CI run G had 5.483 and 11.356 ns at ss_cold and
+1.840 and 3.577 ns at ff_hot.
+
+- Not covered: reads started by an address change are still not simulated under mismatch.
+
+Recovery and ACK path in fewer stages
+-------------------------------------
+
+Every switching node of an operation costs time points in every macro run, and the recovery
+and ACK path had eight of its own between the register's fall and ACK: the quiet NOR3, four
+long-channel inverters, the idle NAND2 and inverter, and the flip-flop's clock inverter. In the
+column deck (hand reruns, schematic, extracted replica, nominal devices) ACK toggled 1.08 ns
+(ff_hot) to 3.08 ns (ss_cold) after the replica bitline had reached 95% of VDD.
+
+- Attempt: two long-channel inverters instead of four. The smallest gap fell to 0.74 ns at
+  ff_hot (0.90 at tt, 1.73 at fs_hot, 1.78 at sf_cold, 2.44 at ss_cold).
+- Attempt: no inverters, and the quiet gate's series PMOS 1.2 um by 0.5 um. The gap was 0.83 ns
+  at ff_hot, but the larger gates on SEN, RWEN and DWL_FAR delayed SEN and moved the low read
+  margin at ff_hot from 540.0 to 571.9 mV, so it was dropped.
+- Fix: the quiet gate's series PMOS are 0.3 um by 0.5 um, the gate area of the first cut, and
+  set the delay themselves. The idle NAND2 became an inverter, and the flip-flop takes its
+  output as the inverted clock. The path now has three nodes before the flip-flop instead of
+  eight.
+
+With mismatch the gap at ss_cold was 2.861 to 3.159 ns (sigma 0.074 ns) over the 30 draws of the
+column run of the previous section, and 0.983 to 1.024 ns (sigma 0.010 ns) at ff_hot. The macro runs of the previous section
+counted no ACK error, so ACK toggled exactly once in each operation, before the next start.
+
+Replica bitline at 95% of VDD to ACK, smallest of the six operations of a column run, in ns
+(hand reruns of the column deck, schematic, extracted replica, nominal devices):
+
+========= ====== =================================
+Corner    Before After (commit d26d4a9 circuits)
+========= ====== =================================
+ss_cold   3.08   2.99
+sf_cold   2.32   2.25
+fs_hot    2.36   2.26
+tt        1.25   1.18
+ff_hot    1.08   1.00
+========= ====== =================================
+
+One macro run at tt, pattern 0, before and after the changes of this section and the previous
+one (``signoff sim signoff/hohvik.toml macro --corner tt --at pattern=0 --at vdd=1.2 -j 1`` on
+copies of the tree at commits e0b01e1 and d26d4a9 with ``.option acct`` and ``rusage all``
+added to the deck, schematic, replica from its extracted layout, one after the other with other
+runs on the machine):
+
+====================== ========= =========
+Figure                 Before    After
+====================== ========= =========
+Newton iterations      48,394    43,517
+Accepted time points   9,199     8,330
+Rejected time points   3,832     3,303
+Elapsed (s)            1,216.8   1,164.4
+Read access (ns)       2.0965    1.5487
+Start to ACK (ns)      4.252     3.637
+====================== ========= =========
+
+Each process ran alone on its thread, so its elapsed time stands for its CPU time. Iterations
+fell by 10.1% and accepted points by 9.4%, about 27 points an operation, while the cost of a
+point stayed at 3.7 iterations. The two runs do not separate the detector's share from the
+recovery path's, and the time fell by only 4.3%, since the load on the machine differed.
+
+With the new circuits every one of 120 power-up runs settled with settle_ns of 0.005 ns
+(``signoff sim`` of the powerup bench at ss_cold and ff_hot, 30 samples at the 40 ns and the
+10 us ramp, commit 36afcd0, schematic).
+
+Planted detector fault after the pulse change
+---------------------------------------------
+
+With the new pulse the planted slip of the read-edge chain's second PMOS (4.5 um instead of
+0.45 um) gave a model access of 7.375 ns at ss_cold, under the 8 ns limit, because the decay
+that followed the long start is gone (``signoff sim`` of the model bench on a patched copy,
+schematic). The fault is now both devices of that stage at 4.5 um, a misplaced decimal point
+on one line pair, which gives 8.812 ns in the model and 8.796 ns in the column (0.18% apart),
+so model_access fails as it should.
+
+Wordline path and LE pulse not changed
+--------------------------------------
+
+Neither the path from the end of the pulse to the wordline nor the LE pulse was changed. The
+pulse end to RWL at 50% is 0.973 ns at ss_cold (model testbench, ``signoff sim`` of the model
+bench at commit 36afcd0, schematic), against a target of about 0.7 ns.
+
+- The column deck carries only the wire on RD_EN, not the gates of the 14 absent wordline
+  drivers, so a resized enable driver would be judged on a lighter load there than in the macro.
+- LE is still as wide as the copy of the faster capture direction (HOLD_B rising) allows, 416
+  ps at the far latch at ss_cold against a capture plus four sigma of 332 ps. A copy that times
+  HOLD_B falling needs the latch's enable complement and a transmission gate switched by SEN
+  instead of one held open, and it drives the LE NAND's wide end PMOS, whose load the latch's
+  own HOLD_B does not see.
+
+The far latch's slack (LE_FAR falling at 50% against HOLD_B falling at 50%, on the read that
+flips HOLD_B down) was 135.6 ps mean with a sigma of 18.5 ps at ss_cold (0.136 sigma/mean) and
+28.3 ps with a sigma of 3.2 ps at ff_hot (0.114), from the two 30-draw column runs above. Both
+hold four sigma, and the spare at ss_cold is what a copy of the slower direction would remove.
+The latch capture testbench and the runs at fs_hot were not repeated.
