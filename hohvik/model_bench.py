@@ -112,12 +112,13 @@ def simulate(name, text, folder, needed):
 def read_access(waves, vdd):
     """Worst read access of a column run and its ACK delays, measured as the macro check does.
 
-    Operations start on each rising WE and on each rising RE while WE is low. A read's access
-    runs from its start to the last crossing of half VDD by Q before the next start, and only
-    reads that move Q count. Returns the access of every read that moved Q, and the longest
-    delay from a read start and from a write start to the ACK toggle.
+    Operations start on each rising WE, on each rising RE while WE is low, and on each A0
+    edge while RE is high and WE is low. A read's access runs from its start to the last
+    crossing of half VDD by Q before the next start, and only reads that move Q count. Returns
+    the access of every read that moved Q, and the longest delay from a read start and from a
+    write start to the ACK toggle.
     """
-    for name in ("time", "re", "we", "q", "ack"):
+    for name in ("time", "a0", "re", "we", "q", "ack"):
         if name not in waves:
             raise BenchError(f"the column waveform has no {name}")
     time = waves["time"]
@@ -125,6 +126,9 @@ def read_access(waves, vdd):
     starts = [(t, "write") for t, direction in macro_check.crossings(time, waves["we"], half) if direction > 0]
     starts += [(t, "read") for t, direction in macro_check.crossings(time, waves["re"], half)
                if direction > 0 and macro_check.value_at(time, waves["we"], t) < half]
+    starts += [(t, "read") for t, _ in macro_check.crossings(time, waves["a0"], half)
+               if macro_check.value_at(time, waves["re"], t) > half
+               and macro_check.value_at(time, waves["we"], t) < half]
     starts.sort()
     if not starts:
         raise BenchError("no operation found on the column's pins")
@@ -242,7 +246,7 @@ def run():
 
     # COLUMN: READ MARGINS AND THE TRANSISTORS' READ ACCESS
     waves_lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                   "wrdata model_column_waves.txt v(re) v(we) v(q) v(ack) v(rbl)"]
+                   "wrdata model_column_waves.txt v(a0) v(re) v(we) v(q) v(ack) v(rbl)"]
     column = simulate("column", compose(deck("column.sp"), *setting, control_lines=waves_lines,
                                         save_extra="v(re) v(we)"), folder,
                       ["low_margin_mv", "high_margin_mv", "trip_mv", "tsen_low", "latch_errors"])

@@ -77,11 +77,11 @@ def read_waveform(run, out):
     time = columns["time"] * 1e9
     sen = columns["v(xdut.sen)"]
     vdd = float(np.max(columns["v(q)"]))
-    # The read of a stored 1 in the last cycle, from its RE edge
+    # The read of a stored 1, the first read, from its RE edge
     rises = np.flatnonzero((columns["v(re)"][:-1] < vdd / 2) & (columns["v(re)"][1:] >= vdd / 2))
-    if len(rises) < 3 or not np.any(sen > vdd / 2):
-        raise PlotError(f"{folder}: fewer than three reads in column_waves.txt")
-    start = time[rises[2]] - 1.0
+    if len(rises) < 1 or not np.any(sen > vdd / 2):
+        raise PlotError(f"{folder}: no read in column_waves.txt")
+    start = time[rises[0]] - 1.0
     window = (time >= start) & (time <= start + 14.0)
     figure, panels = plt.subplots(len(READ_TRACES), 1, sharex=True, figsize=(6.0, 7.0), dpi=110)
     for panel, (name, label) in zip(panels, READ_TRACES):

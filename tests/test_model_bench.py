@@ -20,7 +20,8 @@ def column_waves(access=2.3e-9, ack=4.1e-9, write_ack=3.7e-9):
     re = edge(time, 20e-9) - edge(time, 27e-9)
     q = edge(time, 20e-9 + access)
     ack_wave = edge(time, 10e-9 + write_ack) - edge(time, 20e-9 + ack)
-    return {"time": time, "re": re, "we": we, "q": q, "ack": ack_wave, "rbl": VDD - q}
+    a0 = np.zeros_like(time)
+    return {"time": time, "a0": a0, "re": re, "we": we, "q": q, "ack": ack_wave, "rbl": VDD - q}
 
 
 # READ ACCESS
@@ -41,6 +42,35 @@ def test_each_read_from_its_own_start():
     waves["ack"] = waves["ack"] + edge(time, 34e-9)
     access = model_bench.read_access(waves, VDD)[0]
     assert access == pytest.approx([2.3e-9, 1.7e-9], abs=1e-12)
+
+
+def test_read_started_by_the_address():
+    # RE stays high to 37 ns and A0 rises at 30 ns, which moves Q down 2.9 ns later.
+    waves = column_waves()
+    time = waves["time"]
+    waves["re"] = edge(time, 20e-9) - edge(time, 37e-9)
+    waves["a0"] = edge(time, 30e-9)
+    waves["q"] = waves["q"] - edge(time, 32.9e-9)
+    waves["ack"] = waves["ack"] + edge(time, 34e-9)
+    access = model_bench.read_access(waves, VDD)[0]
+    assert access == pytest.approx([2.3e-9, 2.9e-9], abs=1e-12)
+
+
+def test_address_change_with_re_low_starts_nothing():
+    # A0 rises at 30 ns with RE low, so Q's fall at 32.9 ns still belongs to the read at 20 ns.
+    waves = column_waves()
+    time = waves["time"]
+    waves["a0"] = edge(time, 30e-9)
+    waves["q"] = waves["q"] - edge(time, 32.9e-9)
+    access = model_bench.read_access(waves, VDD)[0]
+    assert access == []
+
+
+def test_missing_address_fails():
+    waves = column_waves()
+    del waves["a0"]
+    with pytest.raises(model_bench.BenchError, match="no a0"):
+        model_bench.read_access(waves, VDD)
 
 
 def test_read_that_keeps_q_has_no_access():
