@@ -1,6 +1,9 @@
 Hohvik bitcell write margin
 
-.option reltol=1e-4
+* Reltol stays at its default. With 1e-4, Newton fell into a cycle on WWL as the cell flipped in
+* rare draws, and every retry at an eighth of the step failed again down to 1e-21 s. The flip
+* voltage is read on a slow sweep, within 0.3% of a run at 0.1 ns steps with the tight reltol.
+.option klu
 
 .param side=0
 .csparam supply={vdd}
