@@ -59,10 +59,11 @@ Rgrid grid 0 1k
 * sample 26, at 6.3 us on WE), and a 0.1 fC tolerance left three others. Steps of at most 1/3000
 * of the slow ramp let all 300 finish.
 .option reltol=1e-4 chgtol=1e-15
+.option klu
 
 * The time step may grow to 1/3000 of the slow ramp, because a run costs by activity and not by
-* simulated time. Idle is judged against the supply at each instant: RWEN, PRE_B and SEN low, and
-* the replica bitline within 5% of the supply. bad is high until the supply reaches 90% and
+* simulated time. Idle is judged against the supply at each instant: POR released, RWEN, PRE_B and
+* SEN low, and the replica bitline within 5% of the supply. bad is high until the supply reaches 90% and
 * wherever the path is not idle, so its last fall is the settling time. A path that is not idle at
 * the end of the run is lifted clear of the threshold, so that measure fails and gives no figure.
 .control
@@ -75,8 +76,9 @@ let busy = v(rwen) gt 0.5*s
 let closed = v(pre_b) gt 0.5*s
 let sensed = v(sen) gt 0.5*s
 let low = v(xreplica.rbl) lt 0.95*s
+let held = v(por) gt 0.5*s
 let early = time le $&t90
-let bad = (early + busy + closed + sensed + low) gt 0.5
+let bad = (early + held + busy + closed + sensed + low) gt 0.5
 let final = bad[length(bad)-1]
 let judged = bad+2*final
 meas tran tidle when judged=0.5 fall=last
