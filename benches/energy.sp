@@ -2,6 +2,8 @@ Hohvik access energy testbench: alternating checkerboard writes and reads
 
 .include ../macro/hohvik.spice
 
+.option klu
+
 * The cycle is 1 ns of setup and hold around WE plus 1.25 times the longest start
 * to ACK at the slowest corner of each supply. The macro testbench at pattern 0
 * (signoff sim, schematic, 18 ns and 8 ns cycles) measured 13.06 ns at ss_cold,

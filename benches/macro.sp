@@ -5,6 +5,7 @@ Hohvik macro testbench: write then read all 16 words
 * With the default charge tolerance of 10 fC the step control strides through the
 * self-timed edges, and three of ten runs stopped with "timestep too small".
 .option chgtol=1e-15
+.option klu
 
 .param pattern=0
 * The cycle is 1 ns of setup and hold around WE plus 1.25 times the longest start

@@ -1,5 +1,7 @@
 Hohvik model testbench: idle supply current of each kind of block
 
+.option klu
+
 .param tstop=80n
 .csparam tfrom=70n
 .csparam tstop={tstop}

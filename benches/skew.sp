@@ -2,6 +2,8 @@ Hohvik address-skew read: A moves from 0011 to 1100 with bits 1:0 leading by ske
 
 .include ../macro/hohvik.spice
 
+.option klu
+
 .param skew=0.4n
 .param cyc=8n
 .param tedge=100p

@@ -1,6 +1,7 @@
 Hohvik bitcell hold static noise margin
 
 .option reltol=1e-4
+.option klu
 
 * The halves are not a listed cell, so their file is included by path.
 .include $ROOT/cells/bitcell.spice
