@@ -9,12 +9,14 @@ import sys
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$")
+STOPPED = re.compile(r"\berror\b|timestep too small|\bfailed\b|interrupted|aborted", re.IGNORECASE)
 
 # Which end of each figure is the worse one. A figure not listed is reported as a range.
 WORSE = {
     "low_margin_mv": min, "high_margin_mv": min, "hold_snm_mv": min, "write_margin_mv": min,
     "latch_errors": max, "bit_errors": max, "settle_ns": max, "sen_delay_ns": max,
-    "read_access_ns": max,
+    "read_access_ns": max, "low_margin_excess_mv": min, "latch_slack_ps": min,
+    "write_margin_wbl_mv": min, "write_margin_wblb_mv": min,
 }
 
 CROSSINGS = ["ss_hot_low", "ff_hot_low", "ss_cold_bcs", "ff_hot_wcs"]
@@ -35,8 +37,9 @@ def plan():
         for bench in ("snm", "write", "column", "powerup"):
             sweeps.append((f"{bench}_{corner}", [CROSSING_MAIN, bench, "--corner", corner, "--samples", "0"], bench))
         sweeps.append((f"replica_{corner}", [CROSSING_REPLICA, "replica", "--corner", corner], "replica"))
-    for corner in ("ss_cold", "fs_hot"):
+    for corner in ("sf_cold", "ss_cold"):
         sweeps.append((f"column_300_{corner}", [MAIN, "column", "--corner", corner, "--samples", "300"], "column"))
+    sweeps.append(("write_300_ff_hot", [MAIN, "write", "--corner", "ff_hot", "--samples", "300"], "write"))
     sweeps.append(("skew_ff_hot", [CROSSING_MAIN, "skew", "--corner", "ff_hot"], "skew"))
     for strength in ("100", "85", "75", "60", "45", "30", "25"):
         for tmargin in ("0", "1"):
@@ -70,8 +73,8 @@ def collect(folder, bench):
     """Figures of every run of one bench in a signoff out folder, by run name.
 
     The deck's run.log and a post script's post.log are both read. A run whose logs hold no
-    figure is returned with an empty dict, so it is counted as failed.
-    A folder with no run at all raises SweepError.
+    figure, or tell that ngspice or a measure stopped, is returned with an empty dict, so it is
+    counted as failed. A folder with no run at all raises SweepError.
     """
     logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/run.log"))
     if not logs:
@@ -79,9 +82,13 @@ def collect(folder, bench):
     runs = {}
     for log in logs:
         figures = read_figures(log)
+        texts = [log.read_text()]
         post = log.with_name("post.log")
         if post.exists():
             figures.update(read_figures(post))
+            texts.append(post.read_text())
+        if any(STOPPED.search(line) for text in texts for line in text.splitlines()):
+            figures = {}
         runs[log.parent.name] = figures
     return runs
 

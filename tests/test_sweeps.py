@@ -67,3 +67,37 @@ def test_post_script_figures_are_read(tmp_path):
     write_run(tmp_path, "skew", "ff_hot", "tsen_low = 1e-9\n")
     (tmp_path / "spec" / "skew" / "ff_hot" / "post.log").write_text("bit_errors = 2\n")
     assert collect(tmp_path, "skew") == {"ff_hot": {"tsen_low": 1e-9, "bit_errors": 2.0}}
+
+
+def test_run_that_stopped_after_a_figure_is_counted(tmp_path):
+    # The trip point is printed before the transient, which then stops.
+    write_run(tmp_path, "column", "sf_cold_sample_1", "trip_mv = 473.1\nlow_margin_mv = 280\n")
+    write_run(tmp_path, "column", "sf_cold_sample_2",
+              "trip_mv = 470.2\ndoAnalyses: TRAN:  Timestep too small; time = 4.1e-08\n")
+    rows, failed = summarise("column_300_sf_cold", collect(tmp_path, "column"))
+    assert failed == ["sf_cold_sample_2"]
+    assert rows == [("column_300_sf_cold", "low_margin_mv", "280", "sf_cold_sample_1", "1 of 2")]
+
+
+def test_failed_post_script_is_counted(tmp_path):
+    write_run(tmp_path, "write", "ff_hot_sample_1", "No. of Data Rows : 941\n")
+    (tmp_path / "spec/write/ff_hot_sample_1/post.log").write_text("write_margin_mv = 380.5\n")
+    write_run(tmp_path, "write", "ff_hot_sample_2", "No. of Data Rows : 941\n")
+    (tmp_path / "spec/write/ff_hot_sample_2/post.log").write_text(
+        "write_trip: the cell flips at 1.2 ns, before the sweep starts\n")
+    rows, failed = summarise("write_300_ff_hot", collect(tmp_path, "write"))
+    assert failed == ["ff_hot_sample_2"]
+    assert rows == [("write_300_ff_hot", "write_margin_mv", "380.5", "ff_hot_sample_1", "1 of 2")]
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_latch_slack_is_the_smaller_in_either_order(order):
+    values = {1: 137.6, 2: 114.1}
+    runs = {f"sample_{i}": {"latch_slack_ps": values[i]} for i in order}
+    assert worst(runs, "latch_slack_ps") == (114.1, "sample_2")
+
+
+def test_plan_has_the_300_draw_runs():
+    from hohvik.sweeps import plan
+    names = [name for name, _, _ in plan()]
+    assert {"column_300_sf_cold", "column_300_ss_cold", "write_300_ff_hot"} <= set(names)
