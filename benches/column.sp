@@ -104,14 +104,15 @@ Vforce rbl_force 0 {vdd}
 XFORCE rbl force_on rbl_force 0 sg13_hv_nmos w=3u l=0.45u
 
 * TIME GRID
-* Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 100 ps from
-* 0.5 ns after the start edge of each measured read to about 1.5 ns past the latest SEN edge
-* seen (4.4 ns into the read at ss_cold, 2.1 ns at tt), so the bitline at the SEN edge is not
-* read off a coarse step. Without them the low margin came out 10 mV smaller at tt. Each
-* breakpoint restarts the integration at first order, so every ns of grid costs about 50 points.
-.param ngrid={vdd < 1.0 ? 13 : 6}
-Vgrid_low grid_low 0 PULSE(0 1m {t0+cyc+1n} 100p 100p 100p 400p {ngrid})
-Vgrid_high grid_high 0 PULSE(0 1m {t0+4*cyc+1n} 100p 100p 100p 400p {ngrid})
+* Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 50 ps from 0.5 ns
+* after the start edge of each measured read to about 1.5 ns past the latest SEN edge seen
+* (4.5 ns into the read at ss_cold, 1.9 ns at tt), so neither the bitline at the SEN edge nor
+* the far latch's edges are read off a coarse step. With breakpoints every 100 ps the latch
+* slack at sf_cold read 3.4% over a run at 20 ps steps, and without any the low margin once came
+* out 10 mV smaller at tt. Each breakpoint restarts the integration at first order.
+.param ngrid={vdd < 1.0 ? 26 : 12}
+Vgrid_low grid_low 0 PULSE(0 1m {t0+cyc+1n} 50p 50p 50p 200p {ngrid})
+Vgrid_high grid_high 0 PULSE(0 1m {t0+4*cyc+1n} 50p 50p 50p 200p {ngrid})
 Rgrid_low grid_low 0 1k
 Rgrid_high grid_high 0 1k
 
