@@ -37,3 +37,38 @@ runs take most of it: about 46,000 Newton iterations each at the 1 fC charge tol
 loosest that keeps the read access within 1% of a tight run (doc/design_notes.rst, Whole sign-off
 over its CPU budget). A column run's mean rose from 76.3 s in run F to 87.6 s, and the breakpoint
 grid over the supply ramp added about 15% to one in a hand rerun. Run F (commit b9095ef) took 454.8 CPU-minutes and run E 359.7.
+
+After the testbench changes
+---------------------------
+
+The column, write and power-up testbenches were changed after run G (doc/design_notes.rst:
+Column testbench from an operating point, Latch slack off a coarse step, Write testbench
+stopping as the cell flips, Power-on release counted as idle, KLU in every transient
+testbench). No whole CI run has been made since. Hand reruns with ``.option acct`` and
+``rusage``, one run alone on a core, schematic with the extracted replica, nominal devices:
+
+============================= ======== ========== ========== ========== ======
+Run                           Corner   Iterations Accepted   Rejected   CPU s
+============================= ======== ========== ========== ========== ======
+column, run G deck            ss_cold  12,986     3,266      655        64.7
+column, run G deck            sf_cold  12,575     3,267      600        72.9
+column, new deck (commit      ss_cold  10,778     2,078      475        48.1
+0110719)
+column, new deck              sf_cold  10,090     2,047      416        46.7
+energy, KLU                   tt       not taken  not taken  not taken  296
+energy, Sparse                tt       12,969     2,101      598        342
+power-up, 40 ns ramp, KLU     ss_cold  1,618      370        117        3.3
+============================= ======== ========== ========== ========== ======
+
+The new column run is five operations and a DC sweep of about 140 points, in place of six
+operations, a supply ramp and an 80 ns sweep. It costs 34 to 36% less than the old deck, and
+its 150 runs come to about 118 CPU-minutes alone on a core. The 30 samples at ss_cold took 21.8
+CPU-minutes for each of two seeds (``signoff sim`` with one run at a time, commit cdfa2af,
+before the 50 ps grid, which adds about 15% there). The write runs take about 0.7 CPU-seconds
+each with the default ``reltol``.
+
+The sign-off is still far over the 200 CPU-minute budget. Run G's macro runs took 297.3 of its
+569.5 CPU-minutes, and KLU saves about 17% of a macro run (kit notes), which leaves about 247.
+With the column at about 118, the power-up testbench at about 54 and the rest at about 21, the
+estimate is about 440 CPU-minutes on a quiet machine. The macro testbench's 32
+operations on the whole macro at each locked corner remain the bulk of it.

@@ -852,3 +852,193 @@ an error of 0.016% (``signoff sim`` of the model bench on a patched copy, schema
 is therefore aimed at the project row model_access, the specification's 8 ns access limit held
 by the model at ss_cold. A first try with the chain's first NMOS ten times too long reached only
 6.56 ns.
+
+Column testbench from an operating point
+----------------------------------------
+
+The column testbench cost about 88 CPU-seconds a run in CI run G, 219 of its 569.5 CPU-minutes,
+for six operations, a supply ramp with a breakpoint grid over its end, and an 80 ns transient
+sweep for the trip point. The trip point from that sweep also read up to 14 mV high, because the
+sensing inverter lags a ramp unevenly.
+
+- Fix: the run starts from an operating point with both supplies up. The 15 cells of row 1, the
+  measured cell, the latch, the enable register and the ACK flip-flop's master get their
+  starting state from ``.ic`` (and the same ``.nodeset`` for the DC sweep), so no bistable node
+  can be left at its metastable point. The run is five operations: a write of 1 to row 0 and its
+  read on RE (low margin), a write of 0 to row 0, a read of row 1 on RE, and a read of row 0
+  started by A0 with RE still high (high margin against the 15 discharging cells). Each measured
+  read follows a real write of the cell it reads, and reads started by an address change are now
+  judged in every mismatch draw. The starting word and the word after each read are checked.
+- The trip point comes from a DC sweep of the forcing source through the kit's 3.3 V NMOS in the
+  same run, 10 mV steps to find the crossing and 0.5 mV steps over 24 mV around it.
+- The supply ramp and its grid are gone, so the power-up testbench now counts a released POR
+  among its idle conditions. The grid around each measured SEN edge stays.
+- The deck prints ``low_margin_excess_mv`` (the low margin less 150 mV) and ``latch_slack_ps``,
+  the worse of the two measured reads of the far latch's LE falling at half the supply less
+  HOLD_B's crossing of half the supply, positive when HOLD_B switched first. The low read times
+  HOLD_B rising and the high read HOLD_B falling.
+
+Against the old deck, nominal devices, schematic with the extracted replica (``signoff sim
+signoff/hohvik.toml column --corner ss_cold,sf_cold --samples 0``, old deck at commit e0b01e1,
+new deck at commit cdfa2af):
+
+========= ============== ============== ============== ============ ===========
+Corner    Deck           Trip point     Low margin     High margin  Latch errors
+========= ============== ============== ============== ============ ===========
+ss_cold   old            433.31 mV      358.32 mV      513.95 mV    0
+ss_cold   new            419.47 mV      344.70 mV      527.87 mV    0
+sf_cold   old            475.81 mV      282.01 mV      471.16 mV    0
+sf_cold   new            473.08 mV      279.71 mV      473.91 mV    0
+========= ============== ============== ============== ============ ===========
+
+The bitline at SEN moved by under 0.5 mV, and the margins moved by the trip point's shift, which
+matches the DC figures of the design review (419.5 and 473.1 mV). At tt the trip point is
+683.38 mV and the low margin 527.65 mV. The model testbench reads the new deck's waveforms, with
+reads started by A0 counted as reads: at tt its access error is 2.987% (``signoff sim
+signoff/hohvik.toml model --corner tt``, commit 0110719), with a transistor access of
+2.0206 ns from the column's two reads that move Q, against 0.77% in CI run G. The model
+testbench was not run at ss_cold.
+
+With mismatch at ss_cold (``signoff sim signoff/hohvik.toml column --corner ss_cold --samples
+30``, CI's seed and ``--seed 11``, commit cdfa2af, schematic with the extracted replica) every
+draw finished and latched every word:
+
+========== =========== =========== ============== ============= ============== ==============
+Seed       Low margin  High margin Excess, sigma  Latch slack   Slack, sigma   Latch errors
+           (worst)     (worst)     over mean      (worst)       over mean
+========== =========== =========== ============== ============= ============== ==============
+CI's       241.57 mV   512.11 mV   0.181          93.44 ps      0.159          0
+11         261.07 mV   518.08 mV   0.174          104.82 ps     0.155          0
+========== =========== =========== ============== ============= ============== ==============
+
+The low margin's mean is 335.97 and 329.61 mV with a sigma of 33.6 and 31.3 mV, and the slack's
+mean 141.1 and 138.9 ps with a sigma of 22.4 and 21.5 ps. The slack's spread is about twice the
+far latch's capture spread (9.9 ps in the latch capture bench), because the LE pulse's own
+spread is in it.
+
+Write testbench stopping as the cell flips
+------------------------------------------
+
+With seed 11 the write testbench stopped in sample 110018 at ff_hot with "timestep too small"
+on WWL at 502.5 ns of the WBLB sweep, as the cell flipped. With KLU in place of Sparse 1.3 that
+draw finished, but sample 29 of CI's seed at sf_cold then stopped the same way at 666.4 ns
+(``signoff sim signoff/hohvik.toml write --samples 50``, five corners, schematic).
+
+- Cause: Newton does not converge at the flip under ``reltol=1e-4``. The sweep is slow, so the
+  step is at or near its 1 ns maximum when the cell starts to regenerate. That step fails, and so
+  does every retry at an eighth of the step, down to 1.25e-21 s, at the same time point and on
+  the same node. With ``itl4=100`` the run stopped at the same point with the same step, so the
+  iteration is caught in a cycle rather than short of iterations. Both draws finish with the
+  default ``reltol``, so the cycle is smaller than its tolerance of about 0.9 mV at 0.9 V and
+  larger than the 90 uV of ``reltol=1e-4``. Which device's derivatives drive the cycle on WWL
+  was not found. Hand reruns of the two draws (WBLB
+  sweep alone):
+
+  ====================================== ================= =================
+  Setting                                ff_hot 110018     sf_cold 29
+  ====================================== ================= =================
+  reltol 1e-4, Sparse (as built before)  stopped           238.03 mV
+  reltol 1e-4, KLU                       401.89 mV         stopped
+  reltol 1e-4, KLU, 0.1 ns steps (fine)  401.09 mV         237.46 mV
+  default reltol, KLU                    401.04 mV         238.15 mV
+  default reltol, Sparse                 401.04 mV         238.15 mV
+  reltol 1e-4, KLU, 0.5 ns steps         401.97 mV         237.80 mV
+  reltol 1e-4, KLU, trapezoidal          401.50 mV         237.57 mV
+  reltol 1e-4, KLU, ``trtol=1``          stopped           237.62 mV
+  reltol 1e-4, KLU, ``vntol=1e-3``       401.89 mV         stopped
+  ====================================== ================= =================
+
+  ``itl4=100``, the default ``pivtol`` and ``gmin=1e-15`` left ff_hot 110018 stopped with
+  Sparse. A smaller step or another integration method only moves the draw that stops, because
+  it changes the step that enters the flip.
+- Fix: the write deck keeps the default ``reltol`` and uses KLU. All 250 runs of CI's seed at
+  the five corners and all 50 of seed 11 at ff_hot finished (``signoff sim signoff/hohvik.toml
+  write --samples 50``, and ``--corner ff_hot --seed 11``, schematic). Against hand reruns of
+  the same draws with ``reltol=1e-4`` and 0.1 ns steps, the largest change of a flip voltage was
+  +0.31% at ff_hot (seed 11) and +0.74% at sf_cold (CI's seed), and the worst of 50 moved from
+  375.24 to 375.43 mV and from 184.05 to 184.90 mV. The worst sample at sf_cold is 184.90 mV
+  (sample 22, WBLB), against 184.31 mV in CI run G. The extractor's rules are unchanged.
+
+Latch slack off a coarse step
+-----------------------------
+
+The first cut of the new column deck kept the old grid of a breakpoint every 100 ps in the
+measured reads. Against hand reruns at a 0.1 fC charge tolerance and 20 ps steps (nominal
+devices, schematic with the extracted replica), every margin held within 0.3%, but the latch
+slack at sf_cold read 114.09 ps against 110.28 ps (+3.5%). A 50 ps maximum step at the 1 fC
+tolerance did not help (114.48 ps), so the error comes from where the steps fall on the far
+latch's edges and not from the step size alone.
+
+- Fix: breakpoints every 50 ps over the same window. The slack then reads 110.07 ps at sf_cold
+  (-0.2%) and 135.91 against 136.85 ps at ss_cold (-0.7%), and the low margin 280.13 against
+  279.89 mV and 343.27 against 343.96 mV. A run costs about 15% more at ss_cold and 29% more at
+  sf_cold (48.1 and 46.7 CPU-seconds alone on a core, against 41.9 and 36.2).
+
+Per-point levers in the column testbench
+----------------------------------------
+
+Each lever was tried by hand on the nominal ss_cold run of the new deck with the 100 ps grid,
+against the run at a 0.1 fC tolerance and 20 ps steps (low margin 343.96 mV, latch slack
+136.85 ps). CPU-seconds are for one run alone on a core.
+
+=========================== ========== ========== ========== ============ =========== =====
+Setting                     Iterations Accepted   Rejected   Low margin   Slack       CPU s
+=========================== ========== ========== ========== ============ =========== =====
+as built (1 fC, 100 ps)     9,909      1,694      508        +0.22%       +0.55%      41.9
+charge tolerance 3 fC       7,908      1,271      281        +0.42%       +1.10%      30.0
+``reltol=2e-3``             8,017      1,327      309        +0.62%       +0.78%      30.4
+``trtol=10``                8,854      1,473      373        +0.24%       +0.55%      35.2
+no grid                     9,291      1,354      579        +0.18%       +1.90%      40.3
+50 ps grid                  10,778     2,078      475        -0.20%       -0.69%      48.1
+50 ps grid, ``trtol=10``    9,807      1,874      361        -0.25%       -1.04%      42.1
+Sparse 1.3 in place of KLU  47,787     1,693      508        no figure    +0.59%      175.9
+=========================== ========== ========== ========== ============ =========== =====
+
+The high margin moved by under 0.05% in every case. No per-point setting holds the latch slack
+within 1% at both corners except the finer grid, so the deck keeps the 1 fC tolerance and the
+default ``reltol`` and ``trtol``. With Sparse the DC sweeps ran 39,700 iterations and gave no
+trip point (the sweeps returned no points), so the deck needs KLU. The DC sweeps take about
+1,860 iterations (7 s) of a run with KLU, and the first point of each sweep needs gmin
+stepping. Leaving out the ``.nodeset`` lines changed no figure and did not shorten them.
+
+Power-on release counted as idle
+--------------------------------
+
+The column testbench no longer ramps its supply, so no testbench with mismatch checked that POR
+releases before the first operation. The power-up testbench now counts POR above half the
+supply as not idle, so a draw whose POR never releases gives no settling time and its run
+fails. In a hand rerun at ss_cold with POR tied to the supply the settling measure failed and
+the run gave no figure.
+
+- Effect: on the 40 ns ramp POR releases after the supply has reached 90%, so the settling time
+  is now the release time. At ss_cold it is 6.67 to 8.34 ns over 30 samples (sample 16 the
+  latest), against 0.005 ns before, and under the 30 ns limit. On the 10 us ramp POR releases at
+  0.69 to 0.75 V, before 90% of the supply, and every run settles within 0.005 ns (``signoff sim
+  signoff/hohvik.toml powerup --corner ss_cold --samples 30``, both ramps, schematic with the
+  extracted replica, commit a8caea1). The other corners were not rerun.
+- The step limit of 1/3000 of the slow ramp stays.
+
+KLU in every transient testbench
+--------------------------------
+
+Every deck without .noise now uses KLU. Each changed testbench was run once both ways (hand
+reruns of a ``signoff sim`` run folder, schematic, nominal devices unless a sample is named):
+
+========================= ======================================= ============================ ===========
+Testbench                 Run                                     Figures, KLU against Sparse  CPU s
+========================= ======================================= ============================ ===========
+energy                    tt                                      1.76565 pJ, access 2.0633    296 / 342
+                                                                  ns, ACK 4.2946 ns, all equal
+power-up                  ss_cold, 40 ns ramp                     settling 7.550 / 7.517 ns,   3.3 / 3.5
+                                                                  idle 0.903 / 0.900 nA
+write (reltol 1e-4)       ff_hot, seed 11, 50 samples             49 of 50 finished with       not timed
+                                                                  Sparse, worst 375.73 mV
+                                                                  both, largest change 0.35%
+hold SNM                  tt                                      470.61 mV both               under 1
+standby (model testbench) tt                                      0.0694 uA both               not timed
+========================= ======================================= ============================ ===========
+
+The write deck also went to the default ``reltol`` (section above). Sample 110001 at ff_hot
+gives 413.15 mV against 414.17 mV with the old settings (-0.25%), in 0.5 CPU-seconds either way.
+The macro deck was changed by KLU alone, as measured at four corners in the kit notes, and was
+not rerun. The column deck cannot run its DC sweeps with Sparse (section above).
