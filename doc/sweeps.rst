@@ -4,9 +4,12 @@ Sweeps outside CI
 =================
 
 Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-23 at commit 08f6d01, from
-the run folders of ``make sweeps`` made at commit 8bb1c64 to 73bbe13, and d9a315f for column_300_fs_hot, all with the circuits of c0223af (the column testbench got its breakpoint grid over the supply ramp after the ss_cold column runs and before the fs_hot ones)
-(schematic netlists with the replica column extracted
-from its layout; the crossings and the screen on nominal devices). Every figure is the
+the run folders of ``make sweeps`` made at commit 8bb1c64 to 73bbe13, and d9a315f for column_300_fs_hot, all with the circuits of c0223af (the column testbench got its breakpoint grid over the supply ramp after the ss_cold column runs and before the fs_hot ones).
+The write_300_ff_hot rows come from ``python3 -m hohvik.sweeps --only write_300`` at commit
+fe2a612, on the same circuits with the write testbench's default reltol and KLU. The column rows
+are from the column testbench as it was before it started from an operating point. Every run is
+on the schematic netlists with the replica column extracted from its layout, and the crossings
+and the screen on nominal devices. Every figure is the
 worse one over the runs of its sweep. A run that gave no figure is listed as failed.
 
 .. list-table::
@@ -197,6 +200,21 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - 2.081
      - ff_hot
      - 1 of 1
+   * - write_300_ff_hot
+     - write_margin_mv
+     - 349.4
+     - ff_hot_vdd_0.9_sample_22
+     - 300 of 300
+   * - write_300_ff_hot
+     - write_margin_wbl_mv
+     - 363.4
+     - ff_hot_vdd_0.9_sample_248
+     - 300 of 300
+   * - write_300_ff_hot
+     - write_margin_wblb_mv
+     - 349.4
+     - ff_hot_vdd_0.9_sample_22
+     - 300 of 300
 
 Failed runs
 -----------
@@ -207,6 +225,8 @@ Failed runs
 Not run
 -------
 
+- column_300_sf_cold and column_300_ss_cold with the present column testbench (the rows above
+  are from the earlier deck)
 - screen_100_tmargin0
 - screen_100_tmargin1
 - screen_85_tmargin0
