@@ -872,7 +872,9 @@ sensing inverter lags a ramp unevenly.
 - The trip point comes from a DC sweep of the forcing source through the kit's 3.3 V NMOS in the
   same run, 10 mV steps to find the crossing and 0.5 mV steps over 24 mV around it.
 - The supply ramp and its grid are gone, so the power-up testbench now counts a released POR
-  among its idle conditions. The grid around each measured SEN edge stays.
+  among its idle conditions. The draws that stopped late in the ramp (Column runs stopping late
+  in the supply ramp) have no ramp left to stop in. The 300-draw runs have not been repeated on
+  the new deck. The grid around each measured SEN edge stays.
 - The deck prints ``low_margin_excess_mv`` (the low margin less 150 mV) and ``latch_slack_ps``,
   the worse of the two measured reads of the far latch's LE falling at half the supply less
   HOLD_B's crossing of half the supply, positive when HOLD_B switched first. The low read times
@@ -896,8 +898,8 @@ matches the DC figures of the design review (419.5 and 473.1 mV). At tt the trip
 683.38 mV and the low margin 527.65 mV. The model testbench reads the new deck's waveforms, with
 reads started by A0 counted as reads: at tt its access error is 2.987% (``signoff sim
 signoff/hohvik.toml model --corner tt``, commit 0110719), with a transistor access of
-2.0206 ns from the column's two reads that move Q, against 0.77% in CI run G. The model
-testbench was not run at ss_cold.
+2.0206 ns from the column's two reads that move Q, against 0.77% in CI run G. At ss_cold it is
+0.591% (model 5.239 ns, transistors 5.2082 ns, same command with ``--corner ss_cold``).
 
 With mismatch at ss_cold (``signoff sim signoff/hohvik.toml column --corner ss_cold --samples
 30``, CI's seed and ``--seed 11``, commit cdfa2af, schematic with the extracted replica) every
@@ -1036,6 +1038,8 @@ write (reltol 1e-4)       ff_hot, seed 11, 50 samples             49 of 50 finis
                                                                   both, largest change 0.35%
 hold SNM                  tt                                      470.61 mV both               under 1
 standby (model testbench) tt                                      0.0694 uA both               not timed
+address skew              ff_hot (crossings configuration)        0 bit errors, access 2.0807  88 / 96
+                                                                  ns, ACK 3.8184 ns, all equal
 ========================= ======================================= ============================ ===========
 
 The write deck also went to the default ``reltol`` (section above). Sample 110001 at ff_hot
