@@ -52,8 +52,7 @@ Run                           Corner   Iterations Accepted   Rejected   CPU s
 ============================= ======== ========== ========== ========== ======
 column, run G deck            ss_cold  12,986     3,266      655        64.7
 column, run G deck            sf_cold  12,575     3,267      600        72.9
-column, new deck (commit      ss_cold  10,778     2,078      475        48.1
-0110719)
+column, new deck (0110719)    ss_cold  10,778     2,078      475        48.1
 column, new deck              sf_cold  10,090     2,047      416        46.7
 energy, KLU                   tt       not taken  not taken  not taken  296
 energy, Sparse                tt       12,969     2,101      598        342
