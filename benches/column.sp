@@ -121,8 +121,10 @@ set num_threads=1
 
 * TRIP POINT
 * A 10 mV sweep of the source finds where the inverter's output crosses its input, and a
-* 0.5 mV sweep around it reads the trip point on the bitline.
-dc vforce 0 $&vtop 10m
+* 0.5 mV sweep around it reads the trip point on the bitline. The first sweep starts at VDD,
+* where the forcing device leaves the idle column as it is. Started at 0 V, its first point
+* did not converge in one draw at sf_cold, through gmin and source stepping alike.
+dc vforce $&vtop 0 -10m
 meas dc force_coarse when v(xdut.xcol.xsense.so)=v(rbl)
 let fine_from = force_coarse - 12m
 let fine_to = force_coarse + 12m
