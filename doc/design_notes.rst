@@ -1046,3 +1046,22 @@ The write deck also went to the default ``reltol`` (section above). Sample 11000
 gives 413.15 mV against 414.17 mV with the old settings (-0.25%), in 0.5 CPU-seconds either way.
 The macro deck was changed by KLU alone, as measured at four corners in the kit notes, and was
 not rerun. The column deck cannot run its DC sweeps with Sparse (section above).
+
+Trip-point sweep that did not start
+-----------------------------------
+
+In the first 30-sample run of the new column deck at sf_cold (``signoff sim
+signoff/hohvik.toml column --corner sf_cold --samples 30``, commit fe2a612, schematic with the
+extracted replica), sample 19 gave no margins. Its transient ran and latched every word, but
+the DC sweep's first point, with the forcing source at 0 V, did not converge: dynamic and true
+gmin stepping, source stepping and the transient operating point all failed, and the trip point
+was never measured. Every run of that deck also warned of a singular matrix at the register's
+XN2 in the first point of each sweep.
+
+- Cause: at 0 V the forcing device pulls the bitline to ground against the precharge, which is
+  far from the idle state that the nodesets describe, and the sensing inverter, its buffer and
+  the latch all start from there.
+- Fix: the coarse sweep runs from VDD down to 0 V, so its first point is the idle column with
+  the forcing device carrying no current. Sample 19 then gives a trip point of 471.04 mV and a
+  low margin of 291.30 mV with no latch error (hand rerun), with no gmin stepping and no warning.
+  The nominal sf_cold run gives the same trip point to the printed digit (473.085 mV).
