@@ -1065,3 +1065,28 @@ XN2 in the first point of each sweep.
   the forcing device carrying no current. Sample 19 then gives a trip point of 471.04 mV and a
   low margin of 291.30 mV with no latch error (hand rerun), with no gmin stepping and no warning.
   The nominal sf_cold run gives the same trip point to the printed digit (473.085 mV).
+
+Margin and latch slack in sigma
+-------------------------------
+
+The two project rows on the column runs hold the sigma of the low margin's excess over 150 mV,
+and the sigma of the far latch's slack, to a quarter of their means. Runs of 30 samples with CI's
+seed (``signoff sim signoff/hohvik.toml column --corner C --samples 30``, schematic with the
+extracted replica; ss_cold and fs_hot at commit cdfa2af with the 100 ps grid, sf_cold and ff_hot
+at commit 95dc02e):
+
+========= ============ ================ =============== ============== ============== =======
+Corner    Low margin   Excess, sigma    Excess, sigma   Latch slack    Slack, sigma   Latch
+          (worst)      and mean         over mean       (worst)        over mean      errors
+========= ============ ================ =============== ============== ============== =======
+ss_cold   241.57 mV    33.6 / 186.0 mV  0.181           93.44 ps       0.159          0
+ff_hot    489.87 mV    25.3 / 398.0 mV  0.063           14.81 ps       0.177          0
+sf_cold   168.33 mV    44.2 / 126.9 mV  0.348 (missed)  77.33 ps       0.148          0
+fs_hot    322.59 mV    19.9 / 226.7 mV  0.088           52.63 ps       0.156          0
+========= ============ ================ =============== ============== ============== =======
+
+Every draw finished at every corner run. The low-margin row misses at sf_cold, where the excess
+is 2.9 sigma, as the design review found for the signed-off replica, and it stays missed until
+the replica is redesigned. The slack is thinnest at ff_hot (mean 25.6 ps, sigma 4.5 ps), so a
+pulse there covers the far latch by 5.6 sigma. The tt corner was run on nominal devices only
+(low margin 528.35 mV, slack 38.95 ps).
