@@ -8,6 +8,7 @@ XDRVP2 DWL_FAR dwl_enb VDD VDD sg13_lv_pmos w=3.2u l=0.13u $ as the data wordlin
 
 * DUMMY ROW
 * One row of read-port gate load at bit-cell pitch. The wire is the drawn one, so it has no element here.
+* DWL_FAR holds precharge and the write drivers, so this row stays as long and as loaded as a data row.
 XLOAD1 DWL_FAR VDD VSS replica_gate_load
 XLOAD2 DWL_FAR VDD VSS replica_gate_load
 XLOAD3 DWL_FAR VDD VSS replica_gate_load
@@ -25,32 +26,37 @@ XLOAD14 DWL_FAR VDD VSS replica_gate_load
 XLOAD15 DWL_FAR VDD VSS replica_gate_load
 XLOAD16 DWL_FAR VDD VSS replica_gate_load
 
+* STACK WORDLINE DRIVER
+* The stacks' gates have a driver of their own beside them, so they rise early and sharply and
+* the replica delay is mostly the bitline's own discharge. It does not load DWL_FAR.
+XTAPN1 tap_b DWL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first stage, small input load on DWL_EN
+XTAPP1 tap_b DWL_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ first stage
+XTAPN2 stack_wl tap_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ falls after the read, off the timed edge
+XTAPP2 stack_wl tap_b VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ 18 access gates and their buses, fast rise
+
 * REPLICA STACKS
 * Each count is the number of lines of its group. The layout script draws the same counts.
 * ON stacks discharge together, so their mismatch averages.
-XON1 rbl DWL_FAR VDD VSS replica_stack
-XON2 rbl DWL_FAR VDD VSS replica_stack
-XON3 rbl DWL_FAR VDD VSS replica_stack
-XON4 rbl DWL_FAR VDD VSS replica_stack
-XON5 rbl DWL_FAR VDD VSS replica_stack
+XON1 rbl stack_wl VDD VSS replica_stack
+XON2 rbl stack_wl VDD VSS replica_stack
+XON3 rbl stack_wl VDD VSS replica_stack
 * TMARGIN stacks join them when TMARGIN is high.
-XTM1 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM2 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM3 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM4 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM5 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM6 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM7 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM8 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM9 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM10 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM11 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM12 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM13 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM14 rbl DWL_FAR TMARGIN VSS replica_stack
-XTM15 rbl DWL_FAR TMARGIN VSS replica_stack
-* OFF stacks give the replica bitline the junctions and leakage of a data bitline, in place of a capacitor,
-* so its delay keeps its ratio to a data bitline's when the capacitor corner moves against the transistors.
+XTM1 rbl stack_wl TMARGIN VSS replica_stack
+XTM2 rbl stack_wl TMARGIN VSS replica_stack
+XTM3 rbl stack_wl TMARGIN VSS replica_stack
+XTM4 rbl stack_wl TMARGIN VSS replica_stack
+XTM5 rbl stack_wl TMARGIN VSS replica_stack
+XTM6 rbl stack_wl TMARGIN VSS replica_stack
+XTM7 rbl stack_wl TMARGIN VSS replica_stack
+XTM8 rbl stack_wl TMARGIN VSS replica_stack
+XTM9 rbl stack_wl TMARGIN VSS replica_stack
+XTM10 rbl stack_wl TMARGIN VSS replica_stack
+XTM11 rbl stack_wl TMARGIN VSS replica_stack
+XTM12 rbl stack_wl TMARGIN VSS replica_stack
+XTM13 rbl stack_wl TMARGIN VSS replica_stack
+XTM14 rbl stack_wl TMARGIN VSS replica_stack
+XTM15 rbl stack_wl TMARGIN VSS replica_stack
+* OFF stacks give the replica bitline the junctions and leakage of a data bitline.
 XOFF1 rbl VSS VDD VSS replica_stack
 XOFF2 rbl VSS VDD VSS replica_stack
 XOFF3 rbl VSS VDD VSS replica_stack
@@ -61,22 +67,32 @@ XOFF7 rbl VSS VDD VSS replica_stack
 XOFF8 rbl VSS VDD VSS replica_stack
 XOFF9 rbl VSS VDD VSS replica_stack
 XOFF10 rbl VSS VDD VSS replica_stack
+XOFF11 rbl VSS VDD VSS replica_stack
+XOFF12 rbl VSS VDD VSS replica_stack
 * One dummy at each end of each stack column, so every stack sees the same neighbours.
 XDUM1 rbl VSS VSS VSS replica_stack
 XDUM2 rbl VSS VSS VSS replica_stack
 XDUM3 rbl VSS VSS VSS replica_stack
 XDUM4 rbl VSS VSS VSS replica_stack
 
+* BITLINE LOAD
+* Drain junctions of wide off devices, like the off cells of a data bitline and unlike a capacitor,
+* so the replica keeps its ratio to a data bitline when the capacitor corner moves.
+XCAP1 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
+XCAP2 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
+XCAP3 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
+XCAP4 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
+
 * PRECHARGE
 XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=4u l=0.13u $ recharges the replica bitline within the data precharge time
 
 * SENSING INVERTER AND SEN BUFFER
-XSN so rbl VSS VSS sg13_lv_nmos w=0.15u l=0.8u $ copy of the data sensing inverter, same trip point and spread
-XSP so rbl VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ copy of the data sensing inverter
-XBN1 senb so VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small load on the sensing node
-XBP1 senb so VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ small load on the sensing node
-XBN2 SEN senb VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drives the timing control, about 10 fF
-XBP2 SEN senb VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ fast rise, so slow PMOS corners do not delay SEN against the bitline
+XSN so rbl VSS VSS sg13_lv_nmos w=0.6u l=0.8u $ data sensing inverter at four times its width, same trip point, half the spread
+XSP so rbl VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ data sensing inverter at four times its width
+XBN1 senb so VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ low trip point, falls early in the rise of so
+XBP1 senb so VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ low trip point, small load on so
+XBN2 SEN senb VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ SEN falls in the recovery, off the timed edge
+XBP2 SEN senb VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ timing control gates (about 19 fF) and 13 fF of wire
 .ends replica_column
 
 .subckt replica_stack RBL WL DATA VSS

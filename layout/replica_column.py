@@ -5,10 +5,12 @@ import sys
 
 # STACK COUNTS
 # Each must equal the number of lines of its group in cells/replica_column.spice.
-ON_STACKS = 5
+ON_STACKS = 3
 TMARGIN_STACKS = 15
-OFF_STACKS = 10
+OFF_STACKS = 12
 STACK_COLUMNS = 2  # the positions are shared equally between the columns
+LOAD_DEVICES = 4   # wide off devices on the bitline, XCAP lines
+LOAD_WIDTH = 20.0
 
 # PITCHES
 ROW_PITCH = 3.0     # bit-cell height, one read stack a row
@@ -211,7 +213,7 @@ def stack_kinds():
 
 def stack_column(d, x0, y0, kinds):
     """One column of read stacks with its buses. Returns the buses' x by net."""
-    bus = {"DWL_FAR": x0 - 2.8, "shield": x0 - 1.8, "rbl": x0 - 0.8, "VSS": x0 + 2.6, "VDD": x0 + 3.6,
+    bus = {"stack_wl": x0 - 2.8, "shield": x0 - 1.8, "rbl": x0 - 0.8, "VSS": x0 + 2.6, "VDD": x0 + 3.6,
            "TMARGIN": x0 + 4.6}
     rows = ["dummy"] + kinds + ["dummy"]
     for row, kind in enumerate(rows):
@@ -241,10 +243,10 @@ def stack_column(d, x0, y0, kinds):
         d.hwire(source.y, source.x, bus["VSS"])
         d.via2(bus["VSS"], source.y)
 
-        # access gate: dummy wordline, or VSS
-        # The dummies' gate stubs also tie the shield between the dummy wordline and the bitline to VSS.
+        # access gate: stack wordline, or VSS
+        # The dummies' gate stubs also tie the shield between the stack wordline and the bitline to VSS.
         x = access["poly"].center().x
-        target = "DWL_FAR" if kind in ("on", "tmargin") else "VSS"
+        target = "stack_wl" if kind in ("on", "tmargin") else "VSS"
         d.hwire(y + 2.2, x, bus[target])
         d.via2(bus[target], y + 2.2)
         if kind == "dummy":
@@ -259,6 +261,40 @@ def stack_column(d, x0, y0, kinds):
     return bus
 
 
+def bitline_loads(d, x0, y0, rbl_x, shield_x):
+    """Wide off devices left of the first stack column. Drains on the bitline, gates and sources on the shield."""
+    _, _, shape = d.mos_shape("nmos", LOAD_WIDTH, 0.13)
+    pitch = shape["active"].width() + 1.6
+    drain_y, vss_y = y0 + 0.6, y0 + 2.4
+    left = x0
+    for index in range(LOAD_DEVICES):
+        x = x0 - index * pitch
+        device = d.mos("nmos", LOAD_WIDTH, 0.13, x, y0)
+        left = x
+
+        # gate contact above the active, strapped to the source
+        gate = device["poly"]
+        top = device["active"].top
+        d.box("GatPoly", gate.left, gate.top, gate.right, top + 0.45)
+        d.square("GatPoly", gate.center().x, top + 0.6, 0.3)
+        d.square("Cont", gate.center().x, top + 0.6, CONT)
+        source = device["right"]
+        d.box("Metal1", gate.center().x - 0.155, top + 0.445, source.right, top + 0.755)
+        d.box("Metal1", source.left, source.top - 0.1, source.right, top + 0.755)
+
+        # substrate tap beside the source
+        tap_x = device["active"].right + 0.35
+        d.pcell("ptap1", {"w": "0.5u", "l": "0.5u"}, tap_x, y0 + LOAD_WIDTH / 2)
+        d.box("Metal1", source.center().x, y0 + LOAD_WIDTH / 2 + 0.17, tap_x + 0.35, y0 + LOAD_WIDTH / 2 + 0.33)
+
+        d.via1(device["left"].center().x, drain_y)
+        d.via1(source.center().x, vss_y)
+    d.hwire(drain_y, left, rbl_x)
+    d.via2(rbl_x, drain_y)
+    d.hwire(vss_y, left, shield_x)
+    d.via2(shield_x, vss_y)
+
+
 def draw(path):
     d = Drawing()
     kinds = stack_kinds()
@@ -268,7 +304,7 @@ def draw(path):
     # DUMMY ROW
     # Driver at the near end, one gate load a bit-cell width, stack columns at the far end.
     first_load = 6.0
-    column_x = first_load + LOADS * LOAD_PITCH + 2.0
+    column_x = first_load + LOADS * LOAD_PITCH + 6.0
     right = column_x + (STACK_COLUMNS - 1) * COLUMN_PITCH + 5.5
     row = Strip(d, 0.0, right, 0.0, 2.0, 3.2)
     in1, out1 = row.inverter(0.3, 0.13, 0.6, 0.13, 1.0)
@@ -276,11 +312,22 @@ def draw(path):
     d.hwire(row.gate_y, out1, in2)
     for index in range(LOADS):
         row.gate_load(first_load + index * LOAD_PITCH)
-    wordline_end = column_x - 2.8
+    wordline_end = first_load + LOADS * LOAD_PITCH - 2.5
     d.hwire(row.gate_y, out2, wordline_end)
     d.hwire(row.gate_y, -0.5, in1)
     d.label("Metal2", "DWL_EN", -0.4, row.gate_y)
-    d.label("Metal2", "DWL_FAR", wordline_end - 1.0, row.gate_y)
+    d.label("Metal2", "DWL_FAR", wordline_end - 0.5, row.gate_y)
+
+    # stack wordline driver at the far end, fed by DWL_EN on Metal3 above the PMOS
+    tap_in1, tap_out1 = row.inverter(0.3, 0.13, 0.6, 0.13, wordline_end + 1.5)
+    tap_in2, tap_out2 = row.inverter(0.6, 0.13, 2.4, 0.13, wordline_end + 3.5)
+    d.hwire(row.gate_y, tap_out1, tap_in2)
+    d.hwire(row.gate_y, tap_out2, column_x - 2.8)
+    enable_y = row.vdd_y - 0.25
+    for x in (-0.3, tap_in1):
+        d.vwire(x, row.gate_y, enable_y)
+        d.via2(x, enable_y)
+    d.hwire(enable_y, -0.3, tap_in1, metal="Metal3")
     row.finish()
 
     # STACK COLUMNS
@@ -293,7 +340,7 @@ def draw(path):
 
     # bus joins above the stacks, one Metal2 line a net
     join_y = {}
-    for index, net in enumerate(["rbl", "VSS", "DWL_FAR", "VDD", "TMARGIN"]):
+    for index, net in enumerate(["rbl", "VSS", "stack_wl", "VDD", "TMARGIN"]):
         y = stacks_top + 0.6 + index * 0.8
         join_y[net] = y
         labelled = net in ("VSS", "VDD", "TMARGIN")
@@ -307,19 +354,21 @@ def draw(path):
 
     # buses, the first column's down to the dummy row
     for bus in buses:
-        for net in ("rbl", "DWL_FAR", "VSS", "VDD", "TMARGIN"):
+        for net in ("rbl", "stack_wl", "VSS", "VDD", "TMARGIN"):
             d.vwire(bus[net], stacks_y, join_y[net] + 0.25, BUS, "Metal3")
         d.vwire(bus["shield"], stacks_y, stacks_top, BUS, "Metal3")
     bus = buses[0]
-    d.vwire(bus["DWL_FAR"], row.gate_y, stacks_y, BUS, "Metal3")
-    d.via2(bus["DWL_FAR"], row.gate_y)
+    d.vwire(bus["stack_wl"], row.gate_y, stacks_y, BUS, "Metal3")
+    d.via2(bus["stack_wl"], row.gate_y)
+    _, _, shape = d.mos_shape("nmos", LOAD_WIDTH, 0.13)
+    bitline_loads(d, bus["stack_wl"] - 2.0 - shape["active"].width(), stacks_y - 0.2, bus["rbl"], bus["shield"])
     for net, y in (("VSS", row.vss), ("VDD", row.vdd)):
         d.vwire(bus[net], y, stacks_y, BUS, "Metal3")
         d.rail_to_bus(bus[net], y)
 
     # PRECHARGE AND SENSING
     left = column_x - 4.0
-    periphery = Strip(d, left, column_x + 13.0, join_y["TMARGIN"] + 1.0, 0.6, 4.0)
+    periphery = Strip(d, left, column_x + 13.0, join_y["TMARGIN"] + 1.0, 1.2, 4.8)
     gate_y = periphery.gate_y
     precharge = periphery.pmos(4.0, 0.13, column_x + 0.5)
     poly = precharge["poly"]
@@ -334,9 +383,9 @@ def draw(path):
     d.via1(drain.x, drain.y)
     d.vwire(drain.x, gate_y, drain.y)
 
-    sense_in, sense_out = periphery.inverter(0.15, 0.8, 1.2, 0.13, column_x + 3.5)
-    buffer_in, buffer_out = periphery.inverter(0.3, 0.13, 0.6, 0.13, column_x + 6.5)
-    drive_in, drive_out = periphery.inverter(0.6, 0.13, 2.4, 0.13, column_x + 9.0)
+    sense_in, sense_out = periphery.inverter(0.6, 0.8, 4.8, 0.13, column_x + 3.5)
+    buffer_in, buffer_out = periphery.inverter(1.2, 0.13, 0.4, 0.13, column_x + 6.5)
+    drive_in, drive_out = periphery.inverter(0.6, 0.13, 4.8, 0.13, column_x + 9.0)
     d.hwire(gate_y, buses[0]["rbl"], sense_in)
     d.hwire(gate_y, sense_out, buffer_in)
     d.hwire(gate_y, buffer_out, drive_in)
