@@ -29,10 +29,12 @@ XLOAD16 DWL_FAR VDD VSS replica_gate_load
 * STACK WORDLINE DRIVER
 * The stacks' gates have a driver of their own beside them, so they rise early and sharply and
 * the replica delay is mostly the bitline's own discharge. It does not load DWL_FAR.
-XTAPN1 tap_b DWL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first stage, small input load on DWL_EN
-XTAPP1 tap_b DWL_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ first stage
-XTAPN2 stack_wl tap_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ falls after the read, off the timed edge
-XTAPP2 stack_wl tap_b VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ 18 access gates and their buses, fast rise
+XTAPN1 tap_b DWL_EN VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drives the wire to the far stage on its falling edge
+XTAPP1 tap_b DWL_EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ first stage, at the DWL_EN pin
+XTAPN2 stack_wl tap_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ falls after the read, off the timed edge
+XTAPP2 stack_wl tap_b VDD VDD sg13_lv_pmos w=3.2u l=0.13u $ one of two, 5 access gates and 30 fF of bus
+XTAPN3 stack_wl tap_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ second of two
+XTAPP3 stack_wl tap_b VDD VDD sg13_lv_pmos w=3.2u l=0.13u $ second of two
 
 * REPLICA STACKS
 * Each count is the number of lines of its group. The layout script draws the same counts.
@@ -43,19 +45,6 @@ XON3 rbl stack_wl VDD VSS replica_stack
 * TMARGIN stacks join them when TMARGIN is high.
 XTM1 rbl stack_wl TMARGIN VSS replica_stack
 XTM2 rbl stack_wl TMARGIN VSS replica_stack
-XTM3 rbl stack_wl TMARGIN VSS replica_stack
-XTM4 rbl stack_wl TMARGIN VSS replica_stack
-XTM5 rbl stack_wl TMARGIN VSS replica_stack
-XTM6 rbl stack_wl TMARGIN VSS replica_stack
-XTM7 rbl stack_wl TMARGIN VSS replica_stack
-XTM8 rbl stack_wl TMARGIN VSS replica_stack
-XTM9 rbl stack_wl TMARGIN VSS replica_stack
-XTM10 rbl stack_wl TMARGIN VSS replica_stack
-XTM11 rbl stack_wl TMARGIN VSS replica_stack
-XTM12 rbl stack_wl TMARGIN VSS replica_stack
-XTM13 rbl stack_wl TMARGIN VSS replica_stack
-XTM14 rbl stack_wl TMARGIN VSS replica_stack
-XTM15 rbl stack_wl TMARGIN VSS replica_stack
 * OFF stacks give the replica bitline the junctions and leakage of a data bitline.
 XOFF1 rbl VSS VDD VSS replica_stack
 XOFF2 rbl VSS VDD VSS replica_stack
@@ -69,6 +58,19 @@ XOFF9 rbl VSS VDD VSS replica_stack
 XOFF10 rbl VSS VDD VSS replica_stack
 XOFF11 rbl VSS VDD VSS replica_stack
 XOFF12 rbl VSS VDD VSS replica_stack
+XOFF13 rbl VSS VDD VSS replica_stack
+XOFF14 rbl VSS VDD VSS replica_stack
+XOFF15 rbl VSS VDD VSS replica_stack
+XOFF16 rbl VSS VDD VSS replica_stack
+XOFF17 rbl VSS VDD VSS replica_stack
+XOFF18 rbl VSS VDD VSS replica_stack
+XOFF19 rbl VSS VDD VSS replica_stack
+XOFF20 rbl VSS VDD VSS replica_stack
+XOFF21 rbl VSS VDD VSS replica_stack
+XOFF22 rbl VSS VDD VSS replica_stack
+XOFF23 rbl VSS VDD VSS replica_stack
+XOFF24 rbl VSS VDD VSS replica_stack
+XOFF25 rbl VSS VDD VSS replica_stack
 * One dummy at each end of each stack column, so every stack sees the same neighbours.
 XDUM1 rbl VSS VSS VSS replica_stack
 XDUM2 rbl VSS VSS VSS replica_stack
@@ -80,8 +82,6 @@ XDUM4 rbl VSS VSS VSS replica_stack
 * so the replica keeps its ratio to a data bitline when the capacitor corner moves.
 XCAP1 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
 XCAP2 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
-XCAP3 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
-XCAP4 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
 
 * PRECHARGE
 XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=4u l=0.13u $ recharges the replica bitline within the data precharge time

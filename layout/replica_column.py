@@ -6,10 +6,10 @@ import sys
 # STACK COUNTS
 # Each must equal the number of lines of its group in cells/replica_column.spice.
 ON_STACKS = 3
-TMARGIN_STACKS = 15
-OFF_STACKS = 12
+TMARGIN_STACKS = 2
+OFF_STACKS = 25
 STACK_COLUMNS = 2  # the positions are shared equally between the columns
-LOAD_DEVICES = 4   # wide off devices on the bitline, XCAP lines
+LOAD_DEVICES = 2   # wide off devices on the bitline, XCAP lines
 LOAD_WIDTH = 20.0
 
 # PITCHES
@@ -303,31 +303,43 @@ def draw(path):
 
     # DUMMY ROW
     # Driver at the near end, one gate load a bit-cell width, stack columns at the far end.
-    first_load = 6.0
-    column_x = first_load + LOADS * LOAD_PITCH + 6.0
+    first_load = 8.5
+    column_x = first_load + LOADS * LOAD_PITCH + 8.0
     right = column_x + (STACK_COLUMNS - 1) * COLUMN_PITCH + 5.5
     row = Strip(d, 0.0, right, 0.0, 2.0, 3.2)
-    in1, out1 = row.inverter(0.3, 0.13, 0.6, 0.13, 1.0)
-    in2, out2 = row.inverter(2.0, 0.13, 3.2, 0.13, 3.0)
+    enable_y = row.vdd_y - 0.25
+
+    # first stage of the stack wordline driver, whose output runs on Metal3 above the PMOS to the far end
+    tap_in1, tap_out1 = row.inverter(1.2, 0.13, 1.2, 0.13, 1.0)
+    d.via2(tap_out1, row.pmos_y + 0.3)
+    d.vwire(tap_out1, row.pmos_y + 0.3, enable_y, metal="Metal3")
+
+    in1, out1 = row.inverter(0.3, 0.13, 0.6, 0.13, 3.5)
+    in2, out2 = row.inverter(2.0, 0.13, 3.2, 0.13, 5.5)
     d.hwire(row.gate_y, out1, in2)
+    for x in (tap_in1, in1):
+        d.via2(x, row.gate_y)
+    d.hwire(row.gate_y, in1 - 0.45, in1, width=PAD)
+    d.hwire(row.gate_y, tap_in1, in1, metal="Metal3")
     for index in range(LOADS):
         row.gate_load(first_load + index * LOAD_PITCH)
     wordline_end = first_load + LOADS * LOAD_PITCH - 2.5
     d.hwire(row.gate_y, out2, wordline_end)
-    d.hwire(row.gate_y, -0.5, in1)
+    d.hwire(row.gate_y, -0.5, tap_in1)
     d.label("Metal2", "DWL_EN", -0.4, row.gate_y)
     d.label("Metal2", "DWL_FAR", wordline_end - 0.5, row.gate_y)
 
-    # stack wordline driver at the far end, fed by DWL_EN on Metal3 above the PMOS
-    tap_in1, tap_out1 = row.inverter(0.3, 0.13, 0.6, 0.13, wordline_end + 1.5)
-    tap_in2, tap_out2 = row.inverter(0.6, 0.13, 2.4, 0.13, wordline_end + 3.5)
-    d.hwire(row.gate_y, tap_out1, tap_in2)
-    d.hwire(row.gate_y, tap_out2, column_x - 2.8)
-    enable_y = row.vdd_y - 0.25
-    for x in (-0.3, tap_in1):
-        d.vwire(x, row.gate_y, enable_y)
-        d.via2(x, enable_y)
-    d.hwire(enable_y, -0.3, tap_in1, metal="Metal3")
+    # second stage at the far end, two inverters side by side, outputs joined on Metal3
+    tap_ins, tap_outs = [], []
+    for x in (wordline_end + 1.5, wordline_end + 3.5):
+        tap_in, tap_out = row.inverter(0.5, 0.13, 3.2, 0.13, x)
+        d.vwire(tap_in, row.gate_y, enable_y)
+        d.via2(tap_in, enable_y)
+        d.via2(tap_out, row.gate_y)
+        tap_ins.append(tap_in)
+        tap_outs.append(tap_out)
+    d.hwire(enable_y, tap_out1, tap_ins[-1], metal="Metal3")
+    d.hwire(row.gate_y, tap_outs[0], column_x - 2.8, metal="Metal3")
     row.finish()
 
     # STACK COLUMNS
@@ -359,7 +371,6 @@ def draw(path):
         d.vwire(bus["shield"], stacks_y, stacks_top, BUS, "Metal3")
     bus = buses[0]
     d.vwire(bus["stack_wl"], row.gate_y, stacks_y, BUS, "Metal3")
-    d.via2(bus["stack_wl"], row.gate_y)
     _, _, shape = d.mos_shape("nmos", LOAD_WIDTH, 0.13)
     bitline_loads(d, bus["stack_wl"] - 2.0 - shape["active"].width(), stacks_y - 0.2, bus["rbl"], bus["shield"])
     for net, y in (("VSS", row.vss), ("VDD", row.vdd)):
