@@ -87,12 +87,12 @@ XCAP2 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitl
 XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=4u l=0.13u $ recharges the replica bitline within the data precharge time
 
 * SENSING INVERTER AND SEN BUFFER
-XSN so rbl VSS VSS sg13_lv_nmos w=0.6u l=0.8u $ data sensing inverter at four times its width, same trip point, half the spread
-XSP so rbl VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ data sensing inverter at four times its width
+XSN so rbl VSS VSS sg13_lv_nmos w=0.3u l=0.8u $ data sensing inverter at twice its width, same trip point, less spread
+XSP so rbl VDD VDD sg13_lv_pmos w=2.4u l=0.13u $ data sensing inverter at twice its width
 XBN1 senb so VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ low trip point, falls early in the rise of so
 XBP1 senb so VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ low trip point, small load on so
 XBN2 SEN senb VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ SEN falls in the recovery, off the timed edge
-XBP2 SEN senb VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ timing control gates (about 19 fF) and 13 fF of wire
+XBP2 SEN senb VDD VDD sg13_lv_pmos w=7.2u l=0.13u $ timing control gates (about 19 fF) and 13 fF of wire
 .ends replica_column
 
 .subckt replica_stack RBL WL DATA VSS

@@ -379,7 +379,7 @@ def draw(path):
 
     # PRECHARGE AND SENSING
     left = column_x - 4.0
-    periphery = Strip(d, left, column_x + 13.0, join_y["TMARGIN"] + 1.0, 1.2, 4.8)
+    periphery = Strip(d, left, column_x + 13.0, join_y["TMARGIN"] + 1.0, 1.2, 7.2)
     gate_y = periphery.gate_y
     precharge = periphery.pmos(4.0, 0.13, column_x + 0.5)
     poly = precharge["poly"]
@@ -394,9 +394,9 @@ def draw(path):
     d.via1(drain.x, drain.y)
     d.vwire(drain.x, gate_y, drain.y)
 
-    sense_in, sense_out = periphery.inverter(0.6, 0.8, 4.8, 0.13, column_x + 3.5)
+    sense_in, sense_out = periphery.inverter(0.3, 0.8, 2.4, 0.13, column_x + 3.5)
     buffer_in, buffer_out = periphery.inverter(1.2, 0.13, 0.4, 0.13, column_x + 6.5)
-    drive_in, drive_out = periphery.inverter(0.6, 0.13, 4.8, 0.13, column_x + 9.0)
+    drive_in, drive_out = periphery.inverter(0.6, 0.13, 7.2, 0.13, column_x + 9.0)
     d.hwire(gate_y, buses[0]["rbl"], sense_in)
     d.hwire(gate_y, sense_out, buffer_in)
     d.hwire(gate_y, buffer_out, drive_in)
