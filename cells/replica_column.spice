@@ -32,7 +32,7 @@ XLOAD16 DWL_FAR VDD VSS replica_gate_load
 XTAPN1 tap_b DWL_EN VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drives the wire to the far stage on its falling edge
 XTAPP1 tap_b DWL_EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ first stage, at the DWL_EN pin
 XTAPN2 stack_wl tap_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ falls after the read, off the timed edge
-XTAPP2 stack_wl tap_b VDD VDD sg13_lv_pmos w=3.2u l=0.13u $ one of two, 5 access gates and 30 fF of bus
+XTAPP2 stack_wl tap_b VDD VDD sg13_lv_pmos w=3.2u l=0.13u $ one of two, 6 access gates and 30 fF of bus
 XTAPN3 stack_wl tap_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ second of two
 XTAPP3 stack_wl tap_b VDD VDD sg13_lv_pmos w=3.2u l=0.13u $ second of two
 
@@ -45,6 +45,7 @@ XON3 rbl stack_wl VDD VSS replica_stack
 * TMARGIN stacks join them when TMARGIN is high.
 XTM1 rbl stack_wl TMARGIN VSS replica_stack
 XTM2 rbl stack_wl TMARGIN VSS replica_stack
+XTM3 rbl stack_wl TMARGIN VSS replica_stack
 * OFF stacks give the replica bitline the junctions and leakage of a data bitline.
 XOFF1 rbl VSS VDD VSS replica_stack
 XOFF2 rbl VSS VDD VSS replica_stack
@@ -70,7 +71,6 @@ XOFF21 rbl VSS VDD VSS replica_stack
 XOFF22 rbl VSS VDD VSS replica_stack
 XOFF23 rbl VSS VDD VSS replica_stack
 XOFF24 rbl VSS VDD VSS replica_stack
-XOFF25 rbl VSS VDD VSS replica_stack
 * One dummy at each end of each stack column, so every stack sees the same neighbours.
 XDUM1 rbl VSS VSS VSS replica_stack
 XDUM2 rbl VSS VSS VSS replica_stack

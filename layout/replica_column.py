@@ -6,8 +6,8 @@ import sys
 # STACK COUNTS
 # Each must equal the number of lines of its group in cells/replica_column.spice.
 ON_STACKS = 3
-TMARGIN_STACKS = 2
-OFF_STACKS = 25
+TMARGIN_STACKS = 3
+OFF_STACKS = 24
 STACK_COLUMNS = 2  # the positions are shared equally between the columns
 LOAD_DEVICES = 3   # wide off devices on the bitline, XCAP lines
 LOAD_WIDTH = 20.0
