@@ -852,3 +852,57 @@ an error of 0.016% (``signoff sim`` of the model bench on a patched copy, schema
 is therefore aimed at the project row model_access, the specification's 8 ns access limit held
 by the model at ss_cold. A first try with the chain's first NMOS ten times too long reached only
 6.56 ns.
+
+Replica delay made mostly of its own discharge
+----------------------------------------------
+
+The replica was rebuilt so that its delay follows its bitline's discharge (R30, R31). The read
+stacks' access gates moved off the dummy row onto a stack wordline with a driver of its own,
+the dummy row kept its full length and load for DWL_FAR, and the sensing stage and SEN buffer
+were made faster. The counts were then set on the column testbench with the replica extracted
+from its layout (``signoff sim signoff/hohvik.toml column --samples 0``, nominal devices).
+
+- First cut: a two-stage stack wordline driver at the far end of the dummy row, fed by DWL_EN on
+  85 um of Metal3, with 3 ON and 15 TMARGIN stacks and four 20 um load devices. The extraction
+  put 39 fF of wire on the replica bitline and 28.5 fF on the stack wordline, where the
+  schematic has none, and the 2.4 um PMOS took the stack wordline up 0.54 ns after DWL_EN at
+  ss_cold, later than the data wordline (0.41 ns). The data bitline was fully discharged at SEN
+  at every corner (deck reruns with extra measures, commit b43a4f3).
+- Fix: the driver's first stage sits at the DWL_EN pin and drives the Metal3 wire on its falling
+  edge, and the second stage is two 3.2 um PMOS inverters beside the stacks. The stack wordline
+  now rises 0.34 ns after DWL_EN at ss_cold, 0.15 ns before the data wordline.
+- With one load device the replica fired early at sf_cold (194 mV low margin against 268 mV at
+  ss_cold, old column testbench, commit 687289c plus reruns of its deck). Each 20 um device
+  delays SEN by about 0.12 ns at ss_cold.
+- Spread: with two load devices, 30 samples at sf_cold gave a mean of 267.3 mV and a sigma of
+  43.0 mV (worst 200.8 mV, old column testbench, seed of the configuration, commit 687289c), so
+  2.7 sigma above 150 mV, no better than before. The margin's sigma at sf_cold stays near 6% of
+  the data bitline's fall at SEN, because it comes from the data cell's read current, so only a
+  later SEN at sf_cold gives more sigma.
+- Ratio between corners: at equal SEN time at ss_cold, the sensing inverter at four times the
+  data copy and at twice the copy gave 282 and 293 mV at sf_cold (deck reruns), so the twice
+  copy with a 7.2 um SEN pull-up was kept. With the new column testbench (trip point from a DC
+  sweep, commit da6e51d) two load devices gave 336.4, 293.2, 248.6, 305.2 and 263.3 mV at tt,
+  ss_cold, sf_cold, ff_hot and fs_hot, and three gave 447.8, 369.8, 347.6, 410.7 and 339.1 mV
+  (commit 5891640). Three were kept, because two would leave sf_cold under four sigma and near
+  the 150 mV limit in a 30-sample draw.
+- Cost: the later SEN at ss_cold costs read access (see the README for the macro run).
+
+TMARGIN with the stack wordline
+-------------------------------
+
+Because the replica delay is now mostly the discharge, a few TMARGIN stacks move SEN far
+enough, and too many fail a nominal array. With 15 TMARGIN stacks beside 3 ON stacks SEN moved
+0.73 ns at ss_cold and a nominal cell latched the wrong word (schematic, deck rerun). Deck
+reruns at ss_cold with three load devices and the measured cell's read stack narrowed as by the
+read_stack_75 patch (extracted replica, nominal devices, TMARGIN high):
+
+=================  =======================  ======================
+TMARGIN stacks     Nominal cell at SEN      75% cell at SEN
+=================  =======================  ======================
+2                  124.4 mV, latched right  -40.8 mV, latched right
+3                  29.4 mV, latched right   -115.1 mV, latched wrong
+=================  =======================  ======================
+
+The 75% cell latched right at -40.8 mV, so the word is decided well after SEN. Three TMARGIN
+stacks are built (commit 01e4a99, where the third was converted from an OFF stack).
