@@ -906,3 +906,31 @@ TMARGIN stacks     Nominal cell at SEN      75% cell at SEN
 
 The 75% cell latched right at -40.8 mV, so the word is decided well after SEN. Three TMARGIN
 stacks are built (commit 01e4a99, where the third was converted from an OFF stack).
+
+The screen at commit 01e4a99 (reruns of the column testbench's deck from ``signoff sim
+signoff/hohvik.toml column --corner ss_cold,tt --samples 0``, extracted replica, nominal
+devices, the measured cell's read stack narrowed to the width of each read_stack patch). Each
+entry is the low margin at SEN and whether the read latched right:
+
+=========  =====================  =====================  =====================  =====================
+Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        tt, TMARGIN high
+=========  =====================  =====================  =====================  =====================
+100%       372.3 mV, right        33.2 mV, right         453.6 mV, right        53.6 mV, right
+85%                               -54.5 mV, right                               -34.9 mV, right
+75%        222.7 mV, right        -112.3 mV, wrong       254.5 mV, right        -94.5 mV, right
+65%                                                      163.7 mV, right        -152.5 mV, wrong
+60%        91.9 mV, right         -194.8 mV, wrong       118.1 mV, right        -181.5 mV, wrong
+45%        -40.4 mV, wrong                               -14.1 mV, right
+30%        -110.3 mV, wrong                              -99.9 mV, wrong
+=========  =====================  =====================  =====================  =====================
+
+- With TMARGIN low the margin passes 150 mV between 60% and 75% of the read current at both
+  corners, and reads first fail at 45% (ss_cold) and 30% (tt). A cell latches right with the
+  bitline up to about 100 mV above the trip point at SEN, so the word is decided after SEN.
+- With TMARGIN high a nominal cell passes at both corners, and every cell at 75% (ss_cold) or
+  65% (tt) of its read current or less fails. The 150 mV edge with TMARGIN low lies between 60%
+  and 75% at ss_cold and between 60% and 65% at tt, so every cell under 150 mV fails the
+  screen at both corners. The 65% deck has the width of sweeps/patches/read_stack_65.patch, added for this table.
+- TMARGIN high moves SEN 0.48 ns at ss_cold and 0.11 ns at tt (replica bench, extracted).
+- The LE pulse width is being trimmed in the timing control, which moves the decision point
+  after SEN, so the screen must be rerun after that change.
