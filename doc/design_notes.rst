@@ -934,3 +934,28 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
 - TMARGIN high moves SEN 0.48 ns at ss_cold and 0.11 ns at tt (replica bench, extracted).
 - The LE pulse width is being trimmed in the timing control, which moves the decision point
   after SEN, so the screen must be rerun after that change.
+
+Read margins of the rebuilt replica
+-----------------------------------
+
+``signoff sim signoff/hohvik.toml column --samples 30`` at commit 01e4a99 (the configuration's
+seed, schematic netlists with the extracted replica), 30 samples at each corner. Every read
+latched right, and the low margin's excess over 150 mV has a sigma of at most a quarter of its
+mean at every corner, so the low margin is more than four sigma above 150 mV:
+
+=========  ===================  ===========  ===========  ==========================  ===================
+Corner     Low margin, mean     Sigma        Worst        Sigma/mean of excess        High margin, worst
+=========  ===================  ===========  ===========  ==========================  ===================
+tt         456.7 mV             23.8 mV      399.5 mV     0.078                       562.9 mV
+ss_cold    372.5 mV             21.2 mV      316.2 mV     0.095                       518.5 mV
+ff_hot     418.3 mV             24.3 mV      382.3 mV     0.091                       486.3 mV
+sf_cold    354.2 mV             33.1 mV      276.3 mV     0.162                       463.9 mV
+fs_hot     344.6 mV             20.0 mV      296.2 mV     0.103                       454.2 mV
+=========  ===================  ===========  ===========  ==========================  ===================
+
+The far latch's slack has a sigma/mean of 0.144 to 0.182 in the same runs (worst 12.9 ps at
+ff_hot). With TMARGIN high a nominal column writes and reads right at ss_cold and tt
+(``--at tmargin=1 --samples 0``, latch_errors 0). The macro testbench at ss_cold
+(``signoff sim signoff/hohvik.toml macro --corner ss_cold --at pattern=0``, commit 5891640,
+which differs from 01e4a99 only in one TMARGIN stack drawn in place of an OFF stack) gave no
+bit error, a read access of 5.468 ns and start to ACK of 11.914 ns.
