@@ -1248,3 +1248,110 @@ is 2.9 sigma, as the design review found for the signed-off replica, and it stay
 the replica is redesigned. The slack is thinnest at ff_hot (mean 25.6 ps, sigma 4.5 ps), so a
 pulse there covers the far latch by 5.6 sigma. The tt corner was run on nominal devices only
 (low margin 528.35 mV, slack 38.95 ps).
+
+Replica delay made mostly of its own discharge
+----------------------------------------------
+
+The replica was rebuilt so that its delay follows its bitline's discharge (R30, R31). The read
+stacks' access gates moved off the dummy row onto a stack wordline with a driver of its own,
+the dummy row kept its full length and load for DWL_FAR, and the sensing stage and SEN buffer
+were made faster. The counts were then set on the column testbench with the replica extracted
+from its layout (``signoff sim signoff/hohvik.toml column --samples 0``, nominal devices).
+
+- First cut: a two-stage stack wordline driver at the far end of the dummy row, fed by DWL_EN on
+  85 um of Metal3, with 3 ON and 15 TMARGIN stacks and four 20 um load devices. The extraction
+  put 39 fF of wire on the replica bitline and 28.5 fF on the stack wordline, where the
+  schematic has none, and the 2.4 um PMOS took the stack wordline up 0.54 ns after DWL_EN at
+  ss_cold, later than the data wordline (0.41 ns). The data bitline was fully discharged at SEN
+  at every corner (deck reruns with extra measures, commit b43a4f3).
+- Fix: the driver's first stage sits at the DWL_EN pin and drives the Metal3 wire on its falling
+  edge, and the second stage is two 3.2 um PMOS inverters beside the stacks. The stack wordline
+  now rises 0.34 ns after DWL_EN at ss_cold, 0.15 ns before the data wordline.
+- With one load device the replica fired early at sf_cold (194 mV low margin against 268 mV at
+  ss_cold, old column testbench, commit 687289c plus reruns of its deck). Each 20 um device
+  delays SEN by about 0.12 ns at ss_cold.
+- Spread: with two load devices, 30 samples at sf_cold gave a mean of 267.3 mV and a sigma of
+  43.0 mV (worst 200.8 mV, old column testbench, seed of the configuration, commit 687289c), so
+  2.7 sigma above 150 mV, no better than before. The margin's sigma at sf_cold stays near 6% of
+  the data bitline's fall at SEN, because it comes from the data cell's read current, so only a
+  later SEN at sf_cold gives more sigma.
+- Ratio between corners: at equal SEN time at ss_cold, the sensing inverter at four times the
+  data copy and at twice the copy gave 282 and 293 mV at sf_cold (deck reruns), so the twice
+  copy with a 7.2 um SEN pull-up was kept. With the new column testbench (trip point from a DC
+  sweep, commit da6e51d) two load devices gave 336.4, 293.2, 248.6, 305.2 and 263.3 mV at tt,
+  ss_cold, sf_cold, ff_hot and fs_hot, and three gave 447.8, 369.8, 347.6, 410.7 and 339.1 mV
+  (commit 5891640). Three were kept, because two would leave sf_cold under four sigma and near
+  the 150 mV limit in a 30-sample draw.
+- Cost: the later SEN at ss_cold costs read access (see the README for the macro run).
+
+TMARGIN with the stack wordline
+-------------------------------
+
+Because the replica delay is now mostly the discharge, a few TMARGIN stacks move SEN far
+enough, and too many fail a nominal array. With 15 TMARGIN stacks beside 3 ON stacks SEN moved
+0.73 ns at ss_cold and a nominal cell latched the wrong word (schematic, deck rerun). Deck
+reruns at ss_cold with three load devices and the measured cell's read stack narrowed as by the
+read_stack_75 patch (extracted replica, nominal devices, TMARGIN high):
+
+=================  =======================  ======================
+TMARGIN stacks     Nominal cell at SEN      75% cell at SEN
+=================  =======================  ======================
+2                  124.4 mV, latched right  -40.8 mV, latched right
+3                  29.4 mV, latched right   -115.1 mV, latched wrong
+=================  =======================  ======================
+
+The 75% cell latched right at -40.8 mV, so the word is decided well after SEN. Three TMARGIN
+stacks are built (commit 01e4a99, where the third was converted from an OFF stack).
+
+The screen at commit 01e4a99 (reruns of the column testbench's deck from ``signoff sim
+signoff/hohvik.toml column --corner ss_cold,tt --samples 0``, extracted replica, nominal
+devices, the measured cell's read stack narrowed to the width of each read_stack patch). Each
+entry is the low margin at SEN and whether the read latched right:
+
+=========  =====================  =====================  =====================  =====================
+Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        tt, TMARGIN high
+=========  =====================  =====================  =====================  =====================
+100%       372.3 mV, right        33.2 mV, right         453.6 mV, right        53.6 mV, right
+85%                               -54.5 mV, right                               -34.9 mV, right
+75%        222.7 mV, right        -112.3 mV, wrong       254.5 mV, right        -94.5 mV, right
+65%                                                      163.7 mV, right        -152.5 mV, wrong
+60%        91.9 mV, right         -194.8 mV, wrong       118.1 mV, right        -181.5 mV, wrong
+45%        -40.4 mV, wrong                               -14.1 mV, right
+30%        -110.3 mV, wrong                              -99.9 mV, wrong
+=========  =====================  =====================  =====================  =====================
+
+- With TMARGIN low the margin passes 150 mV between 60% and 75% of the read current at both
+  corners, and reads first fail at 45% (ss_cold) and 30% (tt). A cell latches right with the
+  bitline up to about 100 mV above the trip point at SEN, so the word is decided after SEN.
+- With TMARGIN high a nominal cell passes at both corners, and every cell at 75% (ss_cold) or
+  65% (tt) of its read current or less fails. The 150 mV edge with TMARGIN low lies between 60%
+  and 75% at ss_cold and between 60% and 65% at tt, so every cell under 150 mV fails the
+  screen at both corners. The 65% deck has the width of sweeps/patches/read_stack_65.patch, added for this table.
+- TMARGIN high moves SEN 0.48 ns at ss_cold and 0.11 ns at tt (replica bench, extracted).
+- The LE pulse width is being trimmed in the timing control, which moves the decision point
+  after SEN, so the screen must be rerun after that change.
+
+Read margins of the rebuilt replica
+-----------------------------------
+
+``signoff sim signoff/hohvik.toml column --samples 30`` at commit 01e4a99 (the configuration's
+seed, schematic netlists with the extracted replica), 30 samples at each corner. Every read
+latched right, and the low margin's excess over 150 mV has a sigma of at most a quarter of its
+mean at every corner, so the low margin is more than four sigma above 150 mV:
+
+=========  ===================  ===========  ===========  ==========================  ===================
+Corner     Low margin, mean     Sigma        Worst        Sigma/mean of excess        High margin, worst
+=========  ===================  ===========  ===========  ==========================  ===================
+tt         456.7 mV             23.8 mV      399.5 mV     0.078                       562.9 mV
+ss_cold    372.5 mV             21.2 mV      316.2 mV     0.095                       518.5 mV
+ff_hot     418.3 mV             24.3 mV      382.3 mV     0.091                       486.3 mV
+sf_cold    354.2 mV             33.1 mV      276.3 mV     0.162                       463.9 mV
+fs_hot     344.6 mV             20.0 mV      296.2 mV     0.103                       454.2 mV
+=========  ===================  ===========  ===========  ==========================  ===================
+
+The far latch's slack has a sigma/mean of 0.144 to 0.182 in the same runs (worst 12.9 ps at
+ff_hot). With TMARGIN high a nominal column writes and reads right at ss_cold and tt
+(``--at tmargin=1 --samples 0``, latch_errors 0). The macro testbench at ss_cold
+(``signoff sim signoff/hohvik.toml macro --corner ss_cold --at pattern=0``, commit 5891640,
+which differs from 01e4a99 only in one TMARGIN stack drawn in place of an OFF stack) gave no
+bit error, a read access of 5.468 ns and start to ACK of 11.914 ns.
