@@ -41,12 +41,13 @@ def plan():
         sweeps.append((f"column_300_{corner}", [MAIN, "column", "--corner", corner, "--samples", "300"], "column"))
     sweeps.append(("write_300_ff_hot", [MAIN, "write", "--corner", "ff_hot", "--samples", "300"], "write"))
     sweeps.append(("skew_ff_hot", [CROSSING_MAIN, "skew", "--corner", "ff_hot"], "skew"))
-    for strength in ("100", "85", "75", "60", "45", "30", "25"):
-        for tmargin in ("0", "1"):
-            patch = [] if strength == "100" else ["--patch", f"sweeps/patches/read_stack_{strength}.patch"]
-            sweeps.append((f"screen_{strength}_tmargin{tmargin}",
-                           patch + [MAIN, "column", "--corner", "ss_cold", "--samples", "0",
-                                    "--at", f"tmargin={tmargin}"], "column"))
+    for corner in ("ss_cold", "tt"):
+        for strength in ("100", "85", "75", "65", "60", "45", "30", "25"):
+            for tmargin in ("0", "1"):
+                patch = [] if strength == "100" else ["--patch", f"sweeps/patches/read_stack_{strength}.patch"]
+                sweeps.append((f"screen_{corner}_{strength}_tmargin{tmargin}",
+                               patch + [MAIN, "column", "--corner", corner, "--samples", "0",
+                                        "--at", f"tmargin={tmargin}"], "column"))
     return sweeps
 
 
