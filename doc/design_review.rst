@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification and the plan.
 A second reading of the plan added four cases (S1 to S4). The first transistor cut was then
-reviewed as a whole circuit (R11 to R23), and the revised timing plan once more (R24 to R28). The table keeps each failing case,
+reviewed as a whole circuit (R11 to R23), the revised timing plan once more (R24 to R28), the signed-off
+specification (R29 to R35), and the replica and cost plan that followed (R36 to R40). The table keeps each failing case,
 its severity, the fix as built, and the test or run that covers it. Where a part is not built
 yet, the row says which later part will cover it, and signoff/pending lists that part.
 
@@ -238,8 +239,117 @@ yet, the row says which later part will cover it, and signoff/pending lists that
    * - R28
      - The latch samples about 0.8 ns after SEN, so TMARGIN gets the same grace.
      - medium
-     - Not met after three attempts (doc/design_notes.rst). With 15 TMARGIN, 10 OFF and 5 ON
-       stacks TMARGIN moves SEN 0.31 ns at ss_cold (1.536 to 1.227 ns, replica bench, extracted),
-       and in the screen at ss_cold TMARGIN high first fails a cell at 60% of its read current,
-       against the 75% at which the margin with TMARGIN low falls under 150 mV.
-     - The TMARGIN screen of ``make sweeps``. Listed in signoff/pending (tmargin_screen).
+     - Three attempts with stacks on the dummy row failed (doc/design_notes.rst): TMARGIN moved SEN
+       at most 0.31 ns at ss_cold and first failed a cell at 60% of its read current. The rebuilt
+       replica puts the stacks on a stack wordline of their own (R30, R31), and TMARGIN high now
+       moves SEN 0.48 ns at ss_cold.
+     - The screen of R31 and R38.
+   * - R29
+     - CI on a 2-core machine. The signed-off sign-off cost 529.5 CPU-minutes, about 4.4 hours
+       there, over CI's 120 minutes.
+     - serious
+     - KLU in the macro, energy, column, power-up, write, hold SNM and skew decks, a column bench of five operations from an
+       operating point with its trip point from a DC sweep, and a recovery and ACK path of three
+       stages in place of eight. Not met: CI run H took 341.4 CPU-minutes (pending: ci_cost).
+     - The cost table of doc/cpu_time.rst from the CI run.
+   * - R30
+     - The low read margin at sf_cold sat 2.75 to 2.94 sigma above 150 mV, because SEN followed a
+       fixed chain after the replica's own crossing.
+     - serious
+     - The replica's stacks hang on a stack wordline of their own with its second stage beside
+       them, the sensing inverter is the data copy at twice its width with a low-trip buffer and a
+       7.2 um SEN pull-up after it, and the bitline carries 3 ON, 3 TMARGIN and 24 OFF stacks and
+       three 20 um off NMOS as junction load (doc/replica_column.rst).
+     - read_margin_low_sigma (sigma/mean of low_margin_mv - 150 at most 0.25, 30 samples at five
+       corners) and read_margin_low. CI run H at sf_cold: mean 353.3 mV, sigma 31.3 mV, worst 264.0 mV, sigma/mean of the excess 0.154.
+   * - R31
+     - TMARGIN passed cells at 60 to 75% of the read current, since it could move only the
+       replica's own discharge, about 0.3 of its 1.54 ns.
+     - serious
+     - The TMARGIN stacks sit on the early stack wordline with the ON stacks, and their count (3)
+       is set from the screen. TMARGIN high moves SEN 0.48 ns earlier at ss_cold and 0.11 ns at tt
+       (replica bench, extracted, commit 01e4a99).
+     - The screen of the column deck with the read-stack patches at ss_cold and tt, nominal
+       devices, commit 01e4a99 (doc/design_notes.rst, TMARGIN with the stack wordline): with
+       TMARGIN high the 75% cell fails at ss_cold and the 65% cell at tt, below which every
+       cell's margin with TMARGIN low is under 150 mV, and a nominal array passes.
+       ``make sweeps`` now runs the screen at both corners, and has not been rerun.
+   * - R32
+     - The write bench stopped with "timestep too small" at the flip for seed 11 at ff_hot.
+     - serious
+     - The deck's tight reltol kept Newton in a cycle at the regenerative flip, down to a
+       1.25e-21 s step. The default reltol with KLU finishes every draw, within 0.74% of a run at
+       reltol 1e-4 and 0.1 ns steps.
+     - write_margin (250 runs). Seed 11 at ff_hot (50 draws) and the 300-draw write run at ff_hot
+       of ``make sweeps`` (doc/sweeps.rst) finished every draw.
+   * - R33
+     - The trip point from a transient sweep read up to 14 mV high at ss_cold.
+     - medium
+     - A DC sweep of the forcing source through the kit's hv NMOS, in the same run as the reads,
+       from VDD down (a sweep from 0 V found no operating point in one sf_cold draw).
+     - read_margin_low and read_margin_high (column bench, every run).
+   * - R34
+     - The transition pulse was 1.84 ns at ss_cold, twice what the decoder needs, and read access
+       5.48 ns.
+     - medium
+     - The pulse ends on a quarter-size copy of the decoder's select path. It is 0.892 ns at
+       ss_cold against 0.572 ns of decoding and 0.275 ns at ff_hot (address bench, nominal). Its
+       end is set by the last start plus a short decay, so it covers the decoder 1.47 to 2.06
+       times rather than 1.2, and the enable-to-wordline path was not shortened (pending:
+       front_end_budget). Read access at ss_cold is 4.540 ns in CI run H.
+     - read_access (macro bench, five corners). The absorbed skew (0.28 ns at ff_hot) is in the
+       README and the datasheet.
+   * - R35
+     - Read and replica bitlines undershoot to about -0.1 V when the wordline falls with the
+       precharge still off.
+     - minor
+     - No fix. The undershoot is no failure of any row, and it was not measured again on this
+       tree.
+     - None.
+   * - R36
+     - A fast dummy wordline would release the write drivers while the written row is still up.
+     - serious
+     - The full-length, full-load dummy row stays, with DWL_FAR as the interlock for precharge
+       and the write drivers. Only the stacks move to the separate stack wordline.
+     - function rows (macro bench, five corners), the latch row (column bench, real writes under
+       mismatch), and the replica bench's DWL_EN to DWL_FAR delay (doc/replica_column.rst).
+   * - R37
+     - A 0/1 latch check over 30 draws cannot show capture plus four sigma.
+     - serious
+     - The column bench prints the far latch's slack (LE at the far column falling at 50% against
+       HOLD_B at 50%) on both measured reads. The LE pulse itself is unchanged (pending:
+       le_pulse_capture).
+     - latch_slack_sigma (sigma/mean at most 0.25, 30 samples at five corners). CI run H:
+       sigma/mean 0.126 to 0.156, thinnest slack 15.5 ps at ff_hot.
+   * - R38
+     - TMARGIN's shift was set against LE's closing edge, not the decision point.
+     - serious
+     - The TMARGIN stacks are set from the screen, which judges the latched word. The decision
+       delay was not measured apart from the screen, so the two bounds are shown by the screen's
+       outcomes: the 75% cell fails and a nominal array passes at ss_cold, and likewise the 65%
+       cell and a nominal array at tt.
+     - The screen as in R31. A nominal array also writes and reads with TMARGIN high at ss_cold
+       and tt (column bench with ``--at tmargin=1``, commit 01e4a99, latch_errors 0).
+   * - R39
+     - The 3sigma statistic holds three sigma, not four.
+     - serious
+     - The column bench prints low_margin_excess_mv, and its row holds sigma/mean to 0.25.
+     - read_margin_low_sigma, as in R30.
+   * - R40
+     - Faster edges do not cut a macro run's cost, since each operation costs 250 to 300 points
+       at every corner.
+     - serious
+     - Events were counted instead. The recovery path has three stages in place of eight (a tt
+       macro run fell from 48,394 to 43,517 Newton iterations), and the column bench has five
+       operations and no supply ramp. The power-up step limit stays, and the SEN-edge grid is now
+       50 ps, since 100 ps read the latch slack 3.5% high at sf_cold.
+     - The cost table of doc/cpu_time.rst.
+   * - R36-R40, lesser
+     - The column bench from an operating point no longer checks that POR releases under
+       mismatch. A read started by an address change needs a fifth operation. TMARGIN's stacks
+       also fire on writes.
+     - minor
+     - The power-up bench counts POR released among its idle conditions. The column bench's
+       high-margin read is started by an address change with RE high, so every mismatch draw
+       judges such a read. A nominal array writes and reads with TMARGIN high (R38).
+     - powerup row, read_margin_high and the latch row.

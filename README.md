@@ -11,7 +11,7 @@ A[3:0], RE, WE -> transition_detector -> enable_register -> timing_control -+-> 
 A[3:0] --------> row_decoder -> DEC[15:0] ----------------------------------|
                  power_on -> POR -> ^ RST                                   +-> PRE_B -> precharge x16, replica precharge
                                     |                                       +-> WEN -> write_driver x16 <- D[15:0]
-                               LE_FAR, SEN <- replica_column <- DWL_EN -----+   (TMARGIN adds 15 replica stacks)
+                               LE_FAR, SEN <- replica_column <- DWL_EN -----+   (TMARGIN adds 3 replica stacks)
                                                                             +-> LE pulse -> sense_latch x16 <- RBL x16 -> Q[15:0]
                                                                                 ACK toggles when the replica has recovered
 ```
@@ -22,7 +22,7 @@ A read starts on a rising RE, or on an address change while RE is high and WE is
 starts on a rising WE. The transition detector's pulse sets the enable register, and the
 wordline and the dummy wordline rise when the pulse ends, so address bits that arrive within one
 pulse width give one read of the final address. The replica column discharges its bitline through
-five stacks. When its sensing inverter fires SEN, timing_control forms a short LE pulse (on a
+three stacks on a stack wordline of its own. When its sensing inverter fires SEN, timing_control forms a short LE pulse (on a
 read only), which opens the 16 output latches for the far latch's capture time plus four sigma.
 The end of LE, taken back from beyond the far column, resets the register on a read, and the end
 of the internal pulse does so on a write. The wordline falls, precharge and the write drivers
@@ -35,60 +35,67 @@ resets a register that landed set while the replica bitline was still low.
 The replica column is drawn in KLayout from the kit's PCells (doc/replica_column.rst) and
 simulated from its capacitance extraction in every macro and column run. Its stacks are set so
 that a nominal data bitline is well below the sensing trip point at SEN at the slow corners
-(358.3 mV at ss_cold with nominal devices, model testbench in CI run G, schematic with the
-extracted replica). Every other block is simulated from its schematic with estimated wire loads.
+(mean 371.5 mV at ss_cold and 353.3 mV at sf_cold over 30 samples, column testbench in CI run H,
+schematic with the extracted replica). Every other block is simulated from its schematic with estimated wire loads.
 
 ## Results
 
-CI run G is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
-c0223af) of 2026-12-22: `signoff run` of signoff/hohvik.toml on the schematics with the replica
-column extracted from its layout (capacitance only). It ended SIGNOFF FAIL, because one of the
-300 power-up runs stopped with "timestep too small", so the run did not go on to
-signoff/replica.toml, which we then ran on the same clone (SIGNOFF PASS). Every other row of
-hohvik was met. The power-up testbench was fixed and its row rerun in full (below). Every figure
-below is from that run, except the power-up and replica rows, as marked. Transistor figures are from the schematic netlists with the extracted
-replica, model figures from the real-number model in Icarus, and logic figures from Icarus and
-the OpenROAD flow.
+CI run H is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
+ad7e203, 2026-12-23): `signoff run` of signoff/hohvik.toml on the schematics with the replica
+column extracted from its layout (capacitance only), then signoff/replica.toml on the extracted
+replica. Both ended SIGNOFF PASS. Every figure below is from that run. Transistor figures are
+from the schematic netlists with the extracted replica, model figures from the real-number model
+in Icarus, and logic figures from Icarus and the OpenROAD flow.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_typical | 0 bits | 0 bits | tt, both patterns | schematic | met |
 | function | 0 bits | 0 bits | all five corners, both patterns | schematic | met |
-| read_access | 8 ns | 5.483 ns | ss_cold pattern=0 | schematic, extracted replica | met |
-| read_margin_low | 150 mV | 167.1 mV | sf_cold sample 30, all 150 runs | schematic, extracted replica | met |
-| read_margin_high | 150 mV | 453.2 mV | fs_hot sample 10, all 150 runs | schematic, extracted replica | met |
+| read_access | 8 ns | 4.540 ns | ss_cold pattern=0 | schematic, extracted replica | met |
+| read_margin_low | 150 mV | 264.0 mV | sf_cold sample 7, all 150 runs | schematic, extracted replica | met |
+| read_margin_high | 150 mV | 457.3 mV | fs_hot sample 17, all 150 runs | schematic, extracted replica | met |
 | hold_snm | 150 mV | 297.2 mV | ff_hot vdd=0.9 sample 29 | schematic | met |
-| write_margin | 100 mV | 184.31 mV | sf_cold vdd=0.9 sample 22 | schematic | met |
-| standby_leakage | 0.5 uA | 0.084 uA | tt | schematic, extracted replica | met |
-| access_energy | 2.5 pJ | 1.766 pJ | tt, every word and ACK checked | schematic, extracted replica | met |
-| standby_leakage_hot | 15 uA (stretch) | 7.97 uA | ff_hot | schematic, extracted replica | met (stretch, gates nothing) |
-| read_access_typical_0v9 | 5 ns (stretch) | 3.937 ns | tt, 0.9 V | schematic, extracted replica | met (stretch, gates nothing) |
-| model_agreement | 15 % | 0.77 % | tt (tt and ss_cold) | model against the column testbench | met |
-| model_access (project row) | 8 ns | 5.239 ns | ss_cold | model | met |
+| write_margin | 100 mV | 184.9 mV | sf_cold vdd=0.9 sample 22 | schematic | met |
+| standby_leakage | 0.5 uA | 0.085 uA | tt | schematic, extracted replica | met |
+| access_energy | 2.5 pJ | 1.843 pJ | tt, every word and ACK checked | schematic, extracted replica | met |
+| standby_leakage_hot | 15 uA (stretch) | 9.18 uA | ff_hot | schematic, extracted replica | met (stretch, gates nothing) |
+| read_access_typical_0v9 | 5 ns (stretch) | 3.021 ns | tt, 0.9 V | schematic, extracted replica | met (stretch, gates nothing) |
+| model_agreement | 15 % | 5.44 % | ss_cold (tt 0.56 %) | model against the column testbench | met |
+| model_access (project row) | 8 ns | 4.378 ns | ss_cold | model | met |
 | bist_bench | 0 failures | 0 | 12 cases | model and sequencer RTL, Icarus | met |
 | bist_reset | 0 bits | 0 | both reset cases | sequencer RTL, Icarus | met |
 | bist_setup_slack | 0 ns | 14.448 ns | slow and fast, 5% derate | routed sequencer, OpenSTA | met |
 | bist_hold_slack | 0 ns | 0.147 ns | slow and fast, 5% derate | routed sequencer, OpenSTA | met |
 | bist_route | 0 | 0 | detailed routing | OpenROAD flow | met |
 | latch (project row) | 0 reads | 0 reads | all 150 column runs | schematic, extracted replica | met |
-| powerup (project row) | 30 ns | 0.005 ns | all 300 runs of a rerun of the row at commit c2eee20; in CI run G one run stopped | schematic, extracted replica | missed in CI run G, met in the rerun |
-| sen_delay (replica configuration) | 2.5 ns | 1.536 ns | ss_cold; DRC, LVS and the layout fault | extracted layout | met |
+| read_margin_low_sigma (project row) | 0.25 | 0.154 | sf_cold | schematic, extracted replica | met |
+| latch_slack_sigma (project row) | 0.25 | 0.156 | ss_cold | schematic, extracted replica | met |
+| powerup (project row) | 30 ns | 8.29 ns | ss_cold, 40 ns ramp, sample 4, all 300 runs | schematic, extracted replica | met |
+| sen_delay (replica configuration) | 2.5 ns | 1.495 ns | ss_cold; DRC, LVS and the layout fault | extracted layout | met |
 
-Per corner (CI run G; access and ACK from the macro testbench, margins worst of 30 samples of the
-column testbench, both schematic with the extracted replica):
+Per corner (CI run H; access and ACK from the macro testbench, margins over the 30 samples of
+the column testbench, both schematic with the extracted replica). The low margin is designed to
+four sigma of its spread above 150 mV, which the read_margin_low_sigma row holds.
 
-| Corner | Read access | Start to ACK | Low margin | High margin |
-|---|---|---|---|---|
-| tt | 2.097 ns | 4.253 ns | 458.3 mV | 566.7 mV |
-| ss_cold | 5.483 ns | 11.356 ns | 254.8 mV | 499.0 mV |
-| ff_hot | 1.840 ns | 3.577 ns | 484.9 mV | 492.0 mV |
-| sf_cold | 3.924 ns | 8.338 ns | 167.1 mV | 457.4 mV |
-| fs_hot | 4.085 ns | 8.184 ns | 321.7 mV | 453.2 mV |
+| Corner | Read access | Start to ACK | Low margin mean | Low margin sigma | Low margin worst | High margin worst |
+|---|---|---|---|---|---|---|
+| tt | 1.501 ns | 3.799 ns | 455.5 mV | 21.4 mV | 401.8 mV | 566.2 mV |
+| ss_cold | 4.540 ns | 10.926 ns | 371.5 mV | 21.0 mV | 304.2 mV | 518.5 mV |
+| ff_hot | 1.192 ns | 3.023 ns | 417.9 mV | 23.9 mV | 369.3 mV | 495.2 mV |
+| sf_cold | 3.217 ns | 7.948 ns | 353.3 mV | 31.3 mV | 264.0 mV | 463.6 mV |
+| fs_hot | 2.902 ns | 7.345 ns | 345.1 mV | 18.9 mV | 290.9 mV | 457.3 mV |
 
-CI run G took 93.1 minutes of wall time and 575.2 CPU-minutes (user and system) on 8 cores, against a
-budget of 200 CPU-minutes, so the budget is missed (doc/cpu_time.rst has each testbench, and
-doc/design_notes.rst the three attempts). doc/sweeps.rst has the sweeps of `make sweeps`, and
-doc/datasheet.rst every figure with its testbench, corner and source.
+TMARGIN high fails every cell whose margin with TMARGIN low is under 150 mV and passes a nominal
+array at ss_cold and tt (screen of the column testbench with the read-stack patches, nominal
+devices, commit 01e4a99, before the front-end changes were merged, doc/design_notes.rst): with
+TMARGIN high a cell at 75% of its read current fails at ss_cold and one at 65% at tt, and with
+TMARGIN low the 150 mV edge lies between 60% and 75% at ss_cold and between 60% and 65% at tt.
+
+CI run H took 51.7 minutes of wall time and 341.4 CPU-minutes (user and system) on 8 cores,
+against a budget of 200 CPU-minutes, so the budget is missed (doc/cpu_time.rst has each
+testbench, and doc/design_notes.rst the attempts). doc/sweeps.rst has the sweeps of
+`make sweeps`, and doc/datasheet.rst every figure with its testbench, corner and source; its
+tables still give CI run G's figures except where marked.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet, and the parts
 of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
@@ -102,7 +109,7 @@ of the specification that are not built yet, are listed in `signoff/pending` wit
 | Q[15:0] | out | Latched read word, held until the next read completes |
 | RE | in | Read enable. A rising edge, or an address change while RE is high and WE is low, starts a read |
 | WE | in | Write enable. A rising edge starts a write. WE high blocks reads |
-| TMARGIN | in | Static test pin. High adds 15 replica stacks, so SEN comes early and thin read margins fail on the tester. Margins are specified with TMARGIN low |
+| TMARGIN | in | Static test pin. High adds 3 replica stacks, so SEN comes early and thin read margins fail on the tester. Margins are specified with TMARGIN low |
 | ACK | out | Toggles once at the end of every read and write. Its level after power-up is arbitrary |
 | VDD, VSS | supply | 0.9 V to 1.32 V |
 
@@ -115,22 +122,21 @@ The port rules that the testbenches keep:
 - A tester that waits for ACK samples its level before the first operation. ACK can toggle while
   the supply ramps.
 - The first operation starts at least 35 ns after the supply is up. The power-on signal
-  releases up to 4.4 ns after a 40 ns ramp (`signoff sim` of the power-up testbench before
-  run F, ss_cold, 30 samples, schematic).
+  releases up to 8.3 ns after the supply reaches 90% of a 40 ns ramp (powerup row of CI run H,
+  ss_cold, 30 samples, schematic).
 
-| Supply | Cycle time (start to start) | Worst start to ACK in CI run G (macro testbench, schematic, extracted replica) |
+| Supply | Cycle time (start to start) | Worst start to ACK in CI run H (macro testbench, schematic, extracted replica) |
 |---|---|---|
-| 0.9 V | 18 ns | 11.36 ns (ss_cold), 8.13 ns (tt) |
-| 1.2 V | 8 ns | 4.25 ns (tt) |
-| 1.32 V | 6 ns | 3.58 ns (ff_hot) |
+| 0.9 V | 18 ns | 10.93 ns (ss_cold), 7.59 ns (tt) |
+| 1.2 V | 8 ns | 3.80 ns (tt) |
+| 1.32 V | 6 ns | 3.02 ns (ff_hot) |
 
 The cycle was set as 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at
 that supply, measured with `signoff sim` of the macro testbench before the LE pulse was added
-(13.06, 4.87 and 3.98 ns), so the ACK of run G comes with more room. A read absorbs up to
-0.87 ns of address skew, the transition pulse width at ff_hot (`signoff sim` of
-benches/address_pulse.sp on the circuits of run F, which are those of run G in the transition
-detector, schematic, nominal devices; no row runs it in CI). A read with 0.4 ns of skew at ff_hot
-read the final word with no bit error (`make sweeps`, doc/sweeps.rst).
+(13.06, 4.87 and 3.98 ns), so the ACK of run H comes with more room. A read absorbs up to
+0.28 ns of address skew, the transition pulse width at ff_hot (`signoff sim` of
+benches/address_pulse.sp on the circuits of run H, schematic, nominal devices; no row runs it in
+CI). The address-skew read of `make sweeps` applies 0.4 ns and has not been rerun (pending: sweeps).
 
 ## Use
 
