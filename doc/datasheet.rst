@@ -10,8 +10,10 @@ macro has no clock, and ACK toggles once at the end of every read and write. It 
 
 Figures from transistor simulation come from the schematic netlists of every block with the
 replica column extracted from its layout (capacitance only), and name the run that made them.
-CI run G is the last whole CI run (``bash .ci/run`` in a fresh clone with an empty HOME, commit
-c0223af). It met every row but the power-up row, where one run of 300 stopped. That testbench
+The tables below are from CI run G (``bash .ci/run`` in a fresh clone with an empty HOME, commit
+c0223af), before the replica, the transition pulse, the recovery path and the column testbench
+were changed, so they do not describe the circuits of this tree. The README gives the figures of
+CI run H (commit ad7e203) for every row; this datasheet has not been redone from it. It met every row but the power-up row, where one run of 300 stopped. That testbench
 was fixed and its row rerun, and the replica configuration was run on the same clone. Model figures come from the real-number model (doc/model.rst) with its parameters
 from block simulations at the same corner.
 
@@ -27,7 +29,7 @@ Q[15:0]    out       Latched read word, held until the next read completes
 RE         in        Read enable. A rising edge, or an address change while RE is high
                      and WE is low, starts a read
 WE         in        Write enable. A rising edge starts a write, and WE high blocks reads
-TMARGIN    in        Static test pin. High adds 15 replica stacks, so SEN comes early
+TMARGIN    in        Static test pin. High adds 3 replica stacks, so SEN comes early
 ACK        out       Toggles once at the end of every read and write
 VDD, VSS   supply    0.9 V to 1.32 V
 ========== ========= ====================================================================

@@ -23,7 +23,8 @@ starts on a rising WE. The transition detector's pulse sets the enable register,
 wordline and the dummy wordline rise when the pulse ends, so address bits that arrive within one
 pulse width give one read of the final address. The replica column discharges its bitline through
 three stacks on a stack wordline of its own. When its sensing inverter fires SEN, timing_control forms a short LE pulse (on a
-read only), which opens the 16 output latches for the far latch's capture time plus four sigma.
+read only), which opens the 16 output latches for at least the far latch's capture time plus four sigma
+(the pulse is wider than that at ss_cold, pending: le_pulse_capture).
 The end of LE, taken back from beyond the far column, resets the register on a read, and the end
 of the internal pulse does so on a write. The wordline falls, precharge and the write drivers
 return once the dummy wordline's far end is low, and ACK toggles after the replica bitline has
