@@ -34,7 +34,9 @@ Vio vdd_io 0 {vdd}
 * The 15 cells of row 1 hold 1, so they discharge the bitline when read. The measured cell
 * holds the opposite of its first write, the latch holds 0, the register is idle and the ACK
 * flip-flop's master is low. Each is a bistable node that an operating point could otherwise
-* leave at its metastable point. The nodesets give the DC sweep the same state.
+* leave at its metastable point. The DC sweep has no nodesets: the sensing inverter's output
+* depends on the bitline alone, and with nodesets on these nodes the sweep's first point failed
+* through gmin and source stepping in one draw at sf_cold (design notes).
 .ic v(xdut.xcol.xb0.q)=0 v(xdut.xcol.xb0.qb)={vdd}
 .ic v(xdut.xcol.xb1.q)={vdd} v(xdut.xcol.xb1.qb)=0 v(xdut.xcol.xb2.q)={vdd} v(xdut.xcol.xb2.qb)=0
 .ic v(xdut.xcol.xb3.q)={vdd} v(xdut.xcol.xb3.qb)=0 v(xdut.xcol.xb4.q)={vdd} v(xdut.xcol.xb4.qb)=0
@@ -46,17 +48,6 @@ Vio vdd_io 0 {vdd}
 .ic v(xdut.xcol.xb15.q)={vdd} v(xdut.xcol.xb15.qb)=0
 .ic v(xdut.xcol.xsense.hold)={vdd} v(xdut.xcol.xsense.hold_b)=0
 .ic v(xdut.xregister.idle)={vdd} v(xdut.xregister.busy)=0 v(xdut.xtiming.master)=0
-.nodeset v(xdut.xcol.xb0.q)=0 v(xdut.xcol.xb0.qb)={vdd}
-.nodeset v(xdut.xcol.xb1.q)={vdd} v(xdut.xcol.xb1.qb)=0 v(xdut.xcol.xb2.q)={vdd} v(xdut.xcol.xb2.qb)=0
-.nodeset v(xdut.xcol.xb3.q)={vdd} v(xdut.xcol.xb3.qb)=0 v(xdut.xcol.xb4.q)={vdd} v(xdut.xcol.xb4.qb)=0
-.nodeset v(xdut.xcol.xb5.q)={vdd} v(xdut.xcol.xb5.qb)=0 v(xdut.xcol.xb6.q)={vdd} v(xdut.xcol.xb6.qb)=0
-.nodeset v(xdut.xcol.xb7.q)={vdd} v(xdut.xcol.xb7.qb)=0 v(xdut.xcol.xb8.q)={vdd} v(xdut.xcol.xb8.qb)=0
-.nodeset v(xdut.xcol.xb9.q)={vdd} v(xdut.xcol.xb9.qb)=0 v(xdut.xcol.xb10.q)={vdd} v(xdut.xcol.xb10.qb)=0
-.nodeset v(xdut.xcol.xb11.q)={vdd} v(xdut.xcol.xb11.qb)=0 v(xdut.xcol.xb12.q)={vdd} v(xdut.xcol.xb12.qb)=0
-.nodeset v(xdut.xcol.xb13.q)={vdd} v(xdut.xcol.xb13.qb)=0 v(xdut.xcol.xb14.q)={vdd} v(xdut.xcol.xb14.qb)=0
-.nodeset v(xdut.xcol.xb15.q)={vdd} v(xdut.xcol.xb15.qb)=0
-.nodeset v(xdut.xcol.xsense.hold)={vdd} v(xdut.xcol.xsense.hold_b)=0
-.nodeset v(xdut.xregister.idle)={vdd} v(xdut.xregister.busy)=0 v(xdut.xtiming.master)=0
 
 * OPERATIONS
 * cycle 0  write 1 to row 0

@@ -4,7 +4,9 @@ Hohvik address-skew read: A moves from 0011 to 1100 with bits 1:0 leading by ske
 
 .option klu
 
-.param skew=0.4n
+* 0.25 ns of skew, inside the 0.28 ns that the transition pulse absorbs at ff_hot (address
+* testbench, nominal devices), where the pulse is shortest.
+.param skew=0.25n
 .param cyc=8n
 .param tedge=100p
 .param tsetup=0.5n

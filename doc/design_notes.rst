@@ -1355,3 +1355,23 @@ ff_hot). With TMARGIN high a nominal column writes and reads right at ss_cold an
 (``signoff sim signoff/hohvik.toml macro --corner ss_cold --at pattern=0``, commit 5891640,
 which differs from 01e4a99 only in one TMARGIN stack drawn in place of an OFF stack) gave no
 bit error, a read access of 5.468 ns and start to ACK of 11.914 ns.
+
+Column testbench: an operating point that failed for one draw
+-------------------------------------------------------------
+
+- Failure: with seed 11 at sf_cold (``signoff sim signoff/hohvik.toml column --corner sf_cold
+  --samples 30 --seed 11``, commit 9ded17c), sample 110007 stopped in the first point of the
+  trip-point sweep. Newton's first step met a singular matrix at the PSP gate node of the enable
+  register's busy-side pull-down, then gmin stepping, source stepping and the transient operating
+  point all failed ("Transient op failed, timestep too small"), so the run gave no figure.
+- Cause: the nodesets on the 16 cells, the sense latch and the register. Rerun by hand from the
+  run folder, the same draw's operating point converged in 4 s with all nodesets removed, and
+  also with only the cells' or only the sense latch's removed; removing the register's alone
+  did not help, and neither did gmin 1e-15, more gmin and source steps, or the linear solver's
+  pivot tolerance at its default. The nodesets served no measurement: the sensing inverter's
+  output depends on the bitline alone, and the transient starts from its own initial
+  conditions.
+- Fix: the column testbench has no nodesets. With seed 11 at sf_cold all 30 draws finished
+  (sample 110007: low margin 386.9 mV, as in a hand rerun that had converged through the
+  transient operating point), and the worst low margin moved from 292.3 mV (29 draws) to
+  292.1 mV.
