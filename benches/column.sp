@@ -115,6 +115,11 @@ set num_threads=1
 * 0.5 mV sweep around it reads the trip point on the bitline. The first sweep starts at VDD,
 * where the forcing device leaves the idle column as it is. Started at 0 V, its first point
 * did not converge in one draw at sf_cold, through gmin and source stepping alike.
+* At -40 C a few draws in a hundred still fail Newton, gmin and source stepping at the first
+* point of a sweep, and the transient operating point that ngspice tries last then fails with
+* its own steps of 100 ns. With steps of 10 ps over 50 ns it settles the idle column as the
+* transient does, and it runs only in the draws where the other three fail (design notes).
+optran 1 1 1 10p 50n 0
 dc vforce $&vtop 0 -10m
 meas dc force_coarse when v(xdut.xcol.xsense.so)=v(rbl)
 let fine_from = force_coarse - 12m

@@ -1328,8 +1328,8 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
   and 75% at ss_cold and between 60% and 65% at tt, so every cell under 150 mV fails the
   screen at both corners. The 65% deck has the width of sweeps/patches/read_stack_65.patch, added for this table.
 - TMARGIN high moves SEN 0.48 ns at ss_cold and 0.11 ns at tt (replica bench, extracted).
-- The LE pulse width is being trimmed in the timing control, which moves the decision point
-  after SEN, so the screen must be rerun after that change.
+- A trim of the LE pulse width in the timing control would move the decision point after SEN.
+  The pulse was not changed; the screen was rerun on the merged circuits (below).
 
 Read margins of the rebuilt replica
 -----------------------------------
@@ -1375,3 +1375,62 @@ Column testbench: an operating point that failed for one draw
   (sample 110007: low margin 386.9 mV, as in a hand rerun that had converged through the
   transient operating point), and the worst low margin moved from 292.3 mV (29 draws) to
   292.1 mV.
+
+TMARGIN screen on the merged circuits
+-------------------------------------
+
+The screen of ``make sweeps`` (``python3 -m hohvik.sweeps --only screen``, commit 9f626f1:
+the replica, the transition pulse, the recovery path and the column testbench as built, the
+column testbench's deck with the measured cell's read stack narrowed to the width of each
+read_stack patch, extracted replica, nominal devices). Each entry is the low margin at SEN and
+whether the read latched right:
+
+=========  =====================  =====================  =====================  =====================
+Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        tt, TMARGIN high
+=========  =====================  =====================  =====================  =====================
+100%       372.4 mV, right        32.9 mV, right         458.5 mV, right        59.3 mV, right
+85%        296.2 mV, right        -54.6 mV, right        345.8 mV, right        -29.5 mV, right
+75%        222.6 mV, right        -112.2 mV, wrong       260.5 mV, right        -89.4 mV, right
+65%        137.8 mV, right        -168.0 mV, wrong       169.0 mV, right        -148.7 mV, wrong
+60%        91.7 mV, right         -194.9 mV, wrong       123.3 mV, right        -177.7 mV, wrong
+45%        -40.4 mV, wrong        -267.9 mV, wrong       -10.2 mV, right        -256.7 mV, wrong
+30%        -110.4 mV, wrong       -304.5 mV, wrong       -96.7 mV, wrong        -305.1 mV, wrong
+25%        -51.6 mV, wrong        -272.1 mV, wrong       -70.6 mV, wrong        -289.3 mV, wrong
+=========  =====================  =====================  =====================  =====================
+
+- With TMARGIN low the low margin passes 150 mV between 65% and 75% of the read stack's width
+  at ss_cold and between 60% and 65% at tt; reads first latch wrong at 45% (ss_cold) and 30%
+  (tt).
+- With TMARGIN high a nominal cell latches right at both corners, and every cell at 75% or less
+  (ss_cold) and 65% or less (tt) latches wrong. Every cell whose margin with TMARGIN low is under
+  150 mV therefore fails the screen at both corners. Cells from about 65% to 75% at ss_cold and
+  from 62% to 65% at tt fail it too although their margin is over 150 mV.
+- The decision point: the word is decided after SEN. With TMARGIN high a bitline 54.6 mV above
+  the trip point at SEN still latched right at ss_cold and one 112.2 mV above latched wrong; at
+  tt 89.4 mV latched right and 148.7 mV wrong. The shift that TMARGIN makes is bounded on both
+  sides by these pairs, not by LE's closing edge.
+- The 25% patch is the kit's minimum width (0.15 um) and discharged faster than the 30% patch
+  (0.18 um) at both corners, so at the minimum width the width fraction overstates the loss of
+  read current; its rows are kept as run.
+- These are the figures of the circuits in this tree; the screen at commit 01e4a99 above
+  differs from them by at most 6.0 mV and in no read's outcome.
+- Failure, second: the 300-draw column run at sf_cold (``make sweeps``, commit 9f626f1) lost
+  four draws of 300 (samples 72, 193, 215 and 234). In three the first point of the 10 mV sweep
+  and in one the first point of the 0.5 mV sweep, 12 mV from the trip point, failed Newton,
+  gmin stepping and source stepping, and then ngspice's transient operating point, which by
+  default takes steps of 100 ns over 10 us, stopped with "timestep too small". Newton's first
+  step meets near-singular rows at -40 C, where every device starts far below threshold.
+- Attempts, each rerun by hand from the run folders: a 1e12 ohm shunt on every node
+  (``rshunt``) finished all four, but in a trip-point-only copy of the deck it failed two
+  draws (47 and 112) that finished without it; one 0.5 mV sweep from VDD, with no second
+  operating point near the trip point, still failed sample 215's first point and cost 20 s
+  more a run; a transient operating point alone (``optran 0 0 0 10p 20n 0``) finished all four
+  but costs 20 s in every draw.
+- Fix: ``optran 1 1 1 10p 50n 0`` before the sweeps. Newton, gmin and source stepping run first
+  as before, and only when all three fail does the transient operating point run, with steps of
+  10 ps over 50 ns, which settles the idle column as the transient does. In the trip-point-only
+  copy it finished all six draws above with the trip points of the runs that had converged
+  (for example 476.97 mV in sample 72 with and without the shunt). Draws that converge without
+  it are unchanged. ``hohvik.sweeps`` now counts a run as stopped on an ngspice error line or a
+  failed measure, not on the warning that a stepping method failed, since ngspice then goes on
+  to the next.

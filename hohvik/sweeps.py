@@ -9,7 +9,10 @@ import sys
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$")
-STOPPED = re.compile(r"\berror\b|timestep too small|\bfailed\b|interrupted|aborted", re.IGNORECASE)
+# An ngspice error line, a failed measure, or a stopped run. "Warning: ... stepping failed" is
+# not one: ngspice then goes on to its next way of finding the operating point.
+STOPPED = re.compile(r"^\s*error\b|timestep too small|^\s*meas\w*\b.*\bfailed\b|interrupted|aborted",
+                     re.IGNORECASE)
 
 # Which end of each figure is the worse one. A figure not listed is reported as a range.
 WORSE = {

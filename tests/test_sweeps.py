@@ -58,6 +58,32 @@ def test_failed_run_is_counted(tmp_path):
     assert rows == [("column_300_ss_cold", "low_margin_mv", "300", "ss_cold_sample_1", "1 of 2")]
 
 
+def test_operating_point_found_by_the_fallback_is_a_run(tmp_path):
+    write_run(tmp_path, "column", "sf_cold_sample_1",
+              "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+              "Note: Transient op finished successfully\nlow_margin_mv = 300\n")
+    rows, failed = summarise("column_300_sf_cold", collect(tmp_path, "column"))
+    assert failed == []
+    assert rows == [("column_300_sf_cold", "low_margin_mv", "300", "sf_cold_sample_1", "1 of 1")]
+
+
+def test_failed_measure_is_counted(tmp_path):
+    write_run(tmp_path, "column", "sf_cold_sample_1", "low_margin_mv = 300\n")
+    write_run(tmp_path, "column", "sf_cold_sample_2",
+              " meas dc trip find v(rbl) when v(xdut.xcol.xsense.so)=vexprint2 failed!\n"
+              "low_margin_mv = 280\n")
+    rows, failed = summarise("column_300_sf_cold", collect(tmp_path, "column"))
+    assert failed == ["sf_cold_sample_2"]
+
+
+def test_error_line_is_counted(tmp_path):
+    write_run(tmp_path, "column", "sf_cold_sample_1", "low_margin_mv = 300\n")
+    write_run(tmp_path, "column", "sf_cold_sample_2",
+              "Error: The operating point could not be simulated successfully.\nlow_margin_mv = 280\n")
+    rows, failed = summarise("column_300_sf_cold", collect(tmp_path, "column"))
+    assert failed == ["sf_cold_sample_2"]
+
+
 def test_folder_without_runs_fails(tmp_path):
     with pytest.raises(SweepError):
         collect(tmp_path, "column")
