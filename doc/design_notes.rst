@@ -1430,7 +1430,9 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
   as before, and only when all three fail does the transient operating point run, with steps of
   10 ps over 50 ns, which settles the idle column as the transient does. In the trip-point-only
   copy it finished all six draws above with the trip points of the runs that had converged
-  (for example 476.97 mV in sample 72 with and without the shunt). Draws that converge without
-  it are unchanged. ``hohvik.sweeps`` now counts a run as stopped on an ngspice error line or a
+  (for example 476.97 mV in sample 72 with and without the shunt). Over draws 1 to 300 at
+  sf_cold the same copy found the trip point in all 300, 3 of them through the fallback, and
+  sample 108 of the 300-draw run at ss_cold, which had stopped the same way, also finished
+  through it. Draws that converge without it are unchanged. ``hohvik.sweeps`` now counts a run as stopped on an ngspice error line or a
   failed measure, not on the warning that a stepping method failed, since ngspice then goes on
   to the next.

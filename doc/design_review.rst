@@ -168,8 +168,11 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        With the tolerance alone 3 of 300 draws at ss_cold still stopped on an input driver while
        both supplies ramped, and all three finished with the drivers powered first (hand reruns).
        A later 300-draw run stopped once more, in sample 5 at 43.8 ns on WE, and a breakpoint
-       grid over the end of the macro's ramp made it finish. The cause is not found, and the
-       300 draws have not been rerun with the grid (pending: column_any_seed).
+       grid over the end of the macro's ramp made it finish. The column bench now starts from an
+       operating point with no ramp. Its trip-point sweep then failed to find an operating point
+       in 1 draw of 30 (seed 11) and 4 of 300 at sf_cold; without nodesets and with a transient
+       operating point of 10 ps steps as ngspice's last fallback every draw finishes (design
+       notes, "Column testbench: an operating point that failed for one draw").
      - read-margin and latch rows (every one of the 150 column runs must give a figure).
    * - R19
      - The trip point was found through an ideal switch on the read bitline.
@@ -273,7 +276,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        devices, commit 01e4a99 (doc/design_notes.rst, TMARGIN with the stack wordline): with
        TMARGIN high the 75% cell fails at ss_cold and the 65% cell at tt, below which every
        cell's margin with TMARGIN low is under 150 mV, and a nominal array passes.
-       ``make sweeps`` now runs the screen at both corners, and has not been rerun.
+       ``make sweeps`` reran the screen on the merged circuits (commit 9f626f1) with the same
+       outcomes and margins within 6.0 mV (doc/sweeps.rst, doc/design_notes.rst).
    * - R32
      - The write bench stopped with "timestep too small" at the flip for seed 11 at ff_hot.
      - serious
@@ -286,7 +290,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - The trip point from a transient sweep read up to 14 mV high at ss_cold.
      - medium
      - A DC sweep of the forcing source through the kit's hv NMOS, in the same run as the reads,
-       from VDD down (a sweep from 0 V found no operating point in one sf_cold draw).
+       from VDD down (a sweep from 0 V found no operating point in one sf_cold draw), with no
+       nodesets and a transient operating point of 10 ps steps as the last fallback (R18).
      - read_margin_low and read_margin_high (column bench, every run).
    * - R34
      - The transition pulse was 1.84 ns at ss_cold, twice what the decoder needs, and read access
@@ -327,7 +332,9 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - The TMARGIN stacks are set from the screen, which judges the latched word. The decision
        delay was not measured apart from the screen, so the two bounds are shown by the screen's
        outcomes: the 75% cell fails and a nominal array passes at ss_cold, and likewise the 65%
-       cell and a nominal array at tt.
+       cell and a nominal array at tt. With TMARGIN high a bitline 54.6 mV above the trip point
+       at SEN still latched right at ss_cold and one 112.2 mV above latched wrong (89.4 and
+       148.7 mV at tt), which brackets the decision point after SEN (screen of commit 9f626f1).
      - The screen as in R31. A nominal array also writes and reads with TMARGIN high at ss_cold
        and tt (column bench with ``--at tmargin=1``, commit 01e4a99, latch_errors 0).
    * - R39
