@@ -1433,6 +1433,9 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
   (for example 476.97 mV in sample 72 with and without the shunt). Over draws 1 to 300 at
   sf_cold the same copy found the trip point in all 300, 3 of them through the fallback, and
   sample 108 of the 300-draw run at ss_cold, which had stopped the same way, also finished
-  through it. Draws that converge without it are unchanged. ``hohvik.sweeps`` now counts a run as stopped on an ngspice error line or a
+  through it. Draws that converge without it are unchanged. The whole deck with the fallback,
+  rerun by hand for the five draws that had stopped (sf_cold 72, 193, 215 and 234, ss_cold 108),
+  finished all five with every read latched right: low margins 357.6, 360.7, 331.0, 369.4 and
+  382.6 mV, far latch slack 82.3 to 129.9 ps. ``hohvik.sweeps`` now counts a run as stopped on an ngspice error line or a
   failed measure, not on the warning that a stepping method failed, since ngspice then goes on
   to the next.

@@ -87,10 +87,12 @@ four sigma of its spread above 150 mV, which the read_margin_low_sigma row holds
 | fs_hot | 2.902 ns | 7.345 ns | 345.1 mV | 18.9 mV | 290.9 mV | 457.3 mV |
 
 TMARGIN high fails every cell whose margin with TMARGIN low is under 150 mV and passes a nominal
-array at ss_cold and tt (screen of the column testbench with the read-stack patches, nominal
-devices, commit 01e4a99, before the front-end changes were merged, doc/design_notes.rst): with
-TMARGIN high a cell at 75% of its read current fails at ss_cold and one at 65% at tt, and with
-TMARGIN low the 150 mV edge lies between 60% and 75% at ss_cold and between 60% and 65% at tt.
+array at ss_cold and tt (screen of `make sweeps` at commit 9f626f1: the column testbench with
+the read-stack patches, nominal devices, schematic with the extracted replica; doc/sweeps.rst
+and doc/design_notes.rst). With TMARGIN high a cell at 75% of its read stack's width fails at
+ss_cold and one at 65% at tt, and a nominal cell passes with 32.9 and 59.3 mV. With TMARGIN low
+the 150 mV edge lies between 65% and 75% at ss_cold and between 60% and 65% at tt, and reads
+first latch wrong at 45% (ss_cold) and 30% (tt).
 
 CI run H took 51.7 minutes of wall time and 341.4 CPU-minutes (user and system) on 8 cores,
 against a budget of 200 CPU-minutes, so the budget is missed (doc/cpu_time.rst has each
@@ -137,7 +139,8 @@ that supply, measured with `signoff sim` of the macro testbench before the LE pu
 (13.06, 4.87 and 3.98 ns), so the ACK of run H comes with more room. A read absorbs up to
 0.28 ns of address skew, the transition pulse width at ff_hot (`signoff sim` of
 benches/address_pulse.sp on the circuits of run H, schematic, nominal devices; no row runs it in
-CI). The address-skew read of `make sweeps` applies 0.4 ns and has not been rerun (pending: sweeps).
+CI). The address-skew read of `make sweeps` applies 0.25 ns at ff_hot and read the final word
+with no bit error, in 1.314 ns (commit 9f626f1, schematic, nominal devices).
 
 ## Use
 
