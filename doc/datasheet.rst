@@ -10,11 +10,9 @@ macro has no clock, and ACK toggles once at the end of every read and write. It 
 
 Figures from transistor simulation come from the schematic netlists of every block with the
 replica column extracted from its layout (capacitance only), and name the run that made them.
-The tables below are from CI run G (``bash .ci/run`` in a fresh clone with an empty HOME, commit
-c0223af), before the replica, the transition pulse, the recovery path and the column testbench
-were changed, so they do not describe the circuits of this tree. The README gives the figures of
-CI run H (commit ad7e203) for every row; this datasheet has not been redone from it. It met every row but the power-up row, where one run of 300 stopped. That testbench
-was fixed and its row rerun, and the replica configuration was run on the same clone. Model figures come from the real-number model (doc/model.rst) with its parameters
+The tables below are from CI run I (``bash .ci/run`` in a fresh clone with an empty HOME, commit
+d7baa4c, 2026-12-23), which ended SIGNOFF PASS for signoff/hohvik.toml and the replica
+configuration. Model figures come from the real-number model (doc/model.rst) with its parameters
 from block simulations at the same corner.
 
 Ports
@@ -92,16 +90,16 @@ data patterns, from the macro testbench (``macro``) with kit drivers on every in
 .. csv-table::
    :header: "Corner", "Read access", "Start to ACK", "Cycle used (start to start)", "Source"
 
-   "tt", "2.097 ns", "4.253 ns", "8 ns", "CI run G, macro"
-   "ss_cold", "5.483 ns", "11.356 ns", "18 ns", "CI run G, macro"
-   "ff_hot", "1.840 ns", "3.577 ns", "6 ns", "CI run G, macro"
-   "sf_cold", "3.924 ns", "8.338 ns", "18 ns", "CI run G, macro"
-   "fs_hot", "4.085 ns", "8.184 ns", "18 ns", "CI run G, macro"
-   "tt, 0.9 V", "3.937 ns", "8.130 ns", "18 ns", "CI run G, macro (stretch row)"
+   "tt", "1.501 ns", "3.799 ns", "8 ns", "CI run I, macro"
+   "ss_cold", "4.540 ns", "10.926 ns", "18 ns", "CI run I, macro"
+   "ff_hot", "1.192 ns", "3.023 ns", "6 ns", "CI run I, macro"
+   "sf_cold", "3.217 ns", "7.948 ns", "18 ns", "CI run I, macro"
+   "fs_hot", "2.902 ns", "7.345 ns", "18 ns", "CI run I, macro"
+   "tt, 0.9 V", "3.021 ns", "7.594 ns", "18 ns", "CI run I, macro (stretch row)"
 
 The specification's limit is 8 ns at 0.9 V, slow and cold. The cycle at each supply is 1 ns of
 setup and hold around WE plus 1.25 times the longest start to ACK at the slowest corner of that
-supply (13.06 ns at ss_cold, 4.87 ns at tt and 3.95 ns at ff_hot), measured with the macro
+supply (13.06 ns at ss_cold, 4.87 ns at tt and 3.98 ns at ff_hot), measured with the macro
 testbench before the LE pulse was added. ACK is now earlier than those figures.
 
 .. csv-table::
@@ -109,9 +107,9 @@ testbench before the LE pulse was added. ACK is now earlier than those figures.
 
    "Setup of A and D before WE rises", "0.5 ns", "applied by the macro and column testbenches, which meet every row with it; not characterised for a minimum"
    "Hold of A and D after WE falls", "0.5 ns", "as applied, as above"
-   "Address skew absorbed by a read", "0.87 ns", "transition pulse at ff_hot, benches/address_pulse.sp, nominal devices, schematic; no row runs it in CI"
-   "Power-on release", "0.61 to 0.75 V", "powerup testbench, rerun of its row at commit c2eee20, 10 us ramp, every corner and 30 samples, schematic"
-   "Control path idle after the ramp", "0.005 ns", "powerup testbench, rerun of its row at commit c2eee20, worst of 300 runs, schematic (in CI run G one run stopped before the fix)"
+   "Address skew absorbed by a read", "0.28 ns", "transition pulse at ff_hot, benches/address_pulse.sp on the circuits of CI run H (unchanged since), nominal devices, schematic; no row runs it in CI. The skew read of make sweeps at 0.25 ns read the final word"
+   "Power-on release", "0.60 to 0.76 V", "powerup testbench, 10 us ramp, every corner and 30 samples, CI run I, schematic"
+   "Control path idle after 90% of the supply", "8.29 ns", "powerup testbench, worst of 300 runs (40 ns and 10 us ramps), CI run I, schematic"
 
 Margins and power
 -----------------
@@ -119,19 +117,31 @@ Margins and power
 .. csv-table::
    :header: "Figure", "Limit", "Worst", "Where and source"
 
-   "Read margin, discharging bitline", "150 mV", "167.1 mV", "sf_cold sample 30, column testbench, 30 samples at each corner, CI run G"
-   "Read margin, high bitline", "150 mV", "453.2 mV", "fs_hot sample 10, column testbench, as above"
-   "Hold SNM at 0.9 V", "150 mV", "297.2 mV", "ff_hot vdd=0.9 sample 29, snm testbench, 50 samples at each corner, CI run G, schematic"
-   "Write margin at 0.9 V", "100 mV", "184.31 mV", "sf_cold vdd=0.9 sample 22, write testbench, 50 samples at each corner, CI run G, schematic"
-   "Standby current", "0.5 uA", "0.084 uA", "tt, macro testbench, CI run G"
-   "Standby current, hot (stretch row)", "15 uA", "7.97 uA", "ff_hot, macro testbench, CI run G"
-   "Access energy", "2.5 pJ", "1.766 pJ", "tt, energy testbench, every word and ACK checked, CI run G"
+   "Read margin, discharging bitline", "150 mV", "264.0 mV", "sf_cold sample 7, column testbench, 30 samples at each corner, CI run I, schematic with the extracted replica"
+   "Read margin, high bitline", "150 mV", "457.3 mV", "fs_hot sample 17, column testbench, as above"
+   "Hold SNM at 0.9 V", "150 mV", "297.2 mV", "ff_hot vdd=0.9 sample 29, snm testbench, 50 samples at each corner, CI run I, schematic"
+   "Write margin at 0.9 V", "100 mV", "184.9 mV", "sf_cold vdd=0.9 sample 22, write testbench, 50 samples at each corner, CI run I, schematic"
+   "Standby current", "0.5 uA", "0.085 uA", "tt, macro testbench, CI run I"
+   "Standby current, hot (stretch row)", "15 uA", "9.18 uA", "ff_hot, macro testbench, CI run I"
+   "Access energy", "2.5 pJ", "1.843 pJ", "tt, energy testbench, every word and ACK checked, CI run I"
+
+The low margin is designed to four sigma of its spread above 150 mV. Over the 30 samples of each
+corner in CI run I (column testbench, schematic with the extracted replica):
+
+.. csv-table::
+   :header: "Corner", "Low margin, mean", "Sigma", "Worst", "Far latch slack, mean", "Sigma", "Thinnest"
+
+   "tt", "455.5 mV", "21.4 mV", "401.8 mV", "33.1 ps", "4.2 ps", "24.6 ps"
+   "ss_cold", "371.5 mV", "21.0 mV", "304.2 mV", "114.7 ps", "17.9 ps", "83.2 ps"
+   "ff_hot", "417.9 mV", "23.9 mV", "369.3 mV", "22.4 ps", "3.3 ps", "15.5 ps"
+   "sf_cold", "353.3 mV", "31.3 mV", "264.0 mV", "94.8 ps", "13.8 ps", "68.5 ps"
+   "fs_hot", "345.1 mV", "18.9 mV", "290.9 mV", "69.8 ps", "9.4 ps", "52.2 ps"
 
 Model
 -----
 
 The model testbench (``model``) measures each stage on its block at the corner, writes the
-parameters, and runs one write and one read in Icarus and on the column testbench (CI run G,
+parameters, and runs one write and one read in Icarus and on the column testbench (CI run I,
 schematic with the extracted replica). Its reads start on RE, so its access is shorter than the
 macro's, whose reads start on an address change. The stages, margins and standby are from the
 schematic block runs (the replica extracted), and the rows marked model from the model in Icarus.
@@ -139,30 +149,33 @@ schematic block runs (the replica extracted), and the rows marked model from the
 .. csv-table::
    :header: "Figure", "tt", "ss_cold", "Unit"
 
-   "Read access, model", "2.081", "5.239", "ns"
-   "Read access, transistors (column testbench)", "2.065", "5.223", "ns"
-   "Model against transistors (model_agreement, at most 15 %)", "0.77", "0.31", "%"
-   "Read access with TMARGIN high, model", "1.985", "4.937", "ns"
-   "T_DETECT, start edge to ATD", "0.138", "0.446", "ns"
-   "T_PULSE, transition pulse", "0.990", "1.842", "ns"
-   "T_WORDLINE, pulse end to DWL_EN", "0.138", "0.433", "ns"
-   "T_REPLICA, DWL_EN to SEN", "0.496", "1.576", "ns"
-   "T_LATCH, SEN to LE at the far latch", "0.125", "0.370", "ns"
-   "T_OUTPUT, LE to Q", "0.194", "0.571", "ns"
-   "Read start to ACK, model", "4.301", "11.168", "ns"
-   "Write start to ACK, model", "3.924", "10.254", "ns"
-   "Low margin, nominal devices", "522.5", "358.3", "mV"
-   "Low margin with TMARGIN high, nominal devices", "231.5", "145.7", "mV"
-   "High margin, nominal devices", "579.9", "513.9", "mV"
+   "Read access, model", "1.501", "4.378", "ns"
+   "Read access, transistors (column testbench)", "1.493", "4.630", "ns"
+   "Model against transistors (model_agreement, at most 15 %)", "0.55", "5.44", "%"
+   "Read access with TMARGIN high, model", "1.394", "3.899", "ns"
+   "T_DETECT, start edge to ATD", "0.147", "0.473", "ns"
+   "T_PULSE, transition pulse", "0.469", "0.968", "ns"
+   "T_WORDLINE, pulse end to DWL_EN", "0.160", "0.478", "ns"
+   "T_REPLICA, DWL_EN to SEN", "0.423", "1.581", "ns"
+   "T_REPLICA with TMARGIN high", "0.316", "1.102", "ns"
+   "T_LATCH, SEN to LE at the far latch", "0.109", "0.308", "ns"
+   "T_OUTPUT, LE to Q", "0.193", "0.570", "ns"
+   "T_READ_ACK, read start to ACK (block testbenches)", "3.841", "10.808", "ns"
+   "T_WRITE_ACK, write start to ACK (block testbenches)", "3.482", "9.907", "ns"
+   "Read start to ACK, transistors (column testbench)", "3.821", "11.073", "ns"
+   "Write start to ACK, transistors (column testbench)", "3.568", "10.498", "ns"
+   "Low margin, nominal devices", "458.5", "372.4", "mV"
+   "Low margin with TMARGIN high, nominal devices", "65.9", "27.7", "mV"
+   "High margin, nominal devices", "576.6", "527.9", "mV"
    "Hold SNM at 0.9 V, nominal devices", "382.2", "414.1", "mV"
-   "Write margin at 0.9 V, nominal devices", "321.3", "252.3", "mV"
-   "Standby, sum of the blocks", "0.069", "0.025", "uA"
+   "Write margin at 0.9 V, nominal devices", "321.0", "252.2", "mV"
+   "Standby, sum of the blocks", "0.076", "0.026", "uA"
 
 Area
 ----
 
 Area is reported and never binding. Only the replica column is drawn: its layout covers
-7,770.3 um2 (replica configuration, run on the clone of CI run G). The array and the other blocks are
+8,839 um2 (replica configuration, CI run I). The array and the other blocks are
 simulated from their schematics with estimated wire loads and have no layout. The March C-
 sequencer, placed and routed by the OpenROAD flow, has 4,139 um2 of cells on a 21,386 um2 die
 (doc/bist_flow.rst).
@@ -171,7 +184,7 @@ Curves
 ------
 
 The plots are drawn by ``python3 -m hohvik.plots`` (``make plots``) from the run folders of
-CI run G, and the layout picture by ``layout/picture.py`` (``make picture``).
+CI run I, and the layout picture by ``layout/picture.py`` (``make picture``).
 
 .. figure:: butterfly_0v9.png
 

@@ -1415,10 +1415,13 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
 - These are the figures of the circuits in this tree; the screen at commit 01e4a99 above
   differs from them by at most 6.0 mV and in no read's outcome.
 - Failure, second: the 300-draw column run at sf_cold (``make sweeps``, commit 9f626f1) lost
-  four draws of 300 (samples 72, 193, 215 and 234). In three the first point of the 10 mV sweep
-  and in one the first point of the 0.5 mV sweep, 12 mV from the trip point, failed Newton,
-  gmin stepping and source stepping, and then ngspice's transient operating point, which by
-  default takes steps of 100 ns over 10 us, stopped with "timestep too small". Newton's first
+  three draws of 300 (samples 72, 215 and 234), and the one at ss_cold one (sample 108). In
+  three the first point of the 10 mV sweep and in one the first point of the 0.5 mV sweep,
+  12 mV from the trip point, failed Newton, gmin stepping and source stepping, and then
+  ngspice's transient operating point, which by default takes steps of 100 ns over 10 us,
+  stopped with "timestep too small". A fourth sf_cold draw (193) converged by source stepping
+  and gave every figure, but ``hohvik.sweeps`` counted it as failed on the warning that gmin
+  stepping had failed. Newton's first
   step meets near-singular rows at -40 C, where every device starts far below threshold.
 - Attempts, each rerun by hand from the run folders: a 1e12 ohm shunt on every node
   (``rshunt``) finished all four, but in a trip-point-only copy of the deck it failed two
@@ -1434,8 +1437,8 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
   sf_cold the same copy found the trip point in all 300, 3 of them through the fallback, and
   sample 108 of the 300-draw run at ss_cold, which had stopped the same way, also finished
   through it. Draws that converge without it are unchanged. The whole deck with the fallback,
-  rerun by hand for the five draws that had stopped (sf_cold 72, 193, 215 and 234, ss_cold 108),
-  finished all five with every read latched right: low margins 357.6, 360.7, 331.0, 369.4 and
+  rerun by hand for the four draws that had stopped and for sample 193 (sf_cold 72, 193, 215
+  and 234, ss_cold 108), finished all five with every read latched right: low margins 357.6, 360.7, 331.0, 369.4 and
   382.6 mV, far latch slack 82.3 to 129.9 ps. ``hohvik.sweeps`` now counts a run as stopped on an ngspice error line or a
   failed measure, not on the warning that a stepping method failed, since ngspice then goes on
   to the next.

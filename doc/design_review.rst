@@ -170,9 +170,12 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        A later 300-draw run stopped once more, in sample 5 at 43.8 ns on WE, and a breakpoint
        grid over the end of the macro's ramp made it finish. The column bench now starts from an
        operating point with no ramp. Its trip-point sweep then failed to find an operating point
-       in 1 draw of 30 (seed 11) and 4 of 300 at sf_cold; without nodesets and with a transient
-       operating point of 10 ps steps as ngspice's last fallback every draw finishes (design
-       notes, "Column testbench: an operating point that failed for one draw").
+       in 1 draw of 30 (seed 11) and in 3 of 300 at sf_cold and 1 of 300 at ss_cold (commit
+       9f626f1). Without nodesets and with a transient operating point of 10 ps steps as
+       ngspice's last fallback, each of those draws finished in a hand rerun, and so did draws
+       1 to 300 at sf_cold in a copy of the deck cut to the trip-point sweep; the two 300-draw
+       runs were not rerun whole (pending: column_any_seed; design notes, "Column testbench: an
+       operating point that failed for one draw").
      - read-margin and latch rows (every one of the 150 column runs must give a figure).
    * - R19
      - The trip point was found through an ideal switch on the read bitline.
@@ -253,7 +256,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - serious
      - KLU in the macro, energy, column, power-up, write, hold SNM and skew decks, a column bench of five operations from an
        operating point with its trip point from a DC sweep, and a recovery and ACK path of three
-       stages in place of eight. Not met: CI run H took 341.4 CPU-minutes (pending: ci_cost).
+       stages in place of eight. Not met: CI run H took 341.4 CPU-minutes and CI run I 482.0 on a machine that ran every
+       unchanged testbench 1.3 to 1.6 times slower (pending: ci_cost).
      - The cost table of doc/cpu_time.rst from the CI run.
    * - R30
      - The low read margin at sf_cold sat 2.75 to 2.94 sigma above 150 mV, because SEN followed a
@@ -264,7 +268,7 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        7.2 um SEN pull-up after it, and the bitline carries 3 ON, 3 TMARGIN and 24 OFF stacks and
        three 20 um off NMOS as junction load (doc/replica_column.rst).
      - read_margin_low_sigma (sigma/mean of low_margin_mv - 150 at most 0.25, 30 samples at five
-       corners) and read_margin_low. CI run H at sf_cold: mean 353.3 mV, sigma 31.3 mV, worst 264.0 mV, sigma/mean of the excess 0.154.
+       corners) and read_margin_low. CI runs H and I at sf_cold: mean 353.3 mV, sigma 31.3 mV, worst 264.0 mV, sigma/mean of the excess 0.154.
    * - R31
      - TMARGIN passed cells at 60 to 75% of the read current, since it could move only the
        replica's own discharge, about 0.3 of its 1.54 ns.
@@ -301,7 +305,7 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        ss_cold against 0.572 ns of decoding and 0.275 ns at ff_hot (address bench, nominal). Its
        end is set by the last start plus a short decay, so it covers the decoder 1.47 to 2.06
        times rather than 1.2, and the enable-to-wordline path was not shortened (pending:
-       front_end_budget). Read access at ss_cold is 4.540 ns in CI run H.
+       front_end_budget). Read access at ss_cold is 4.540 ns in CI runs H and I.
      - read_access (macro bench, five corners). The absorbed skew (0.28 ns at ff_hot) is in the
        README and the datasheet.
    * - R35
@@ -324,7 +328,7 @@ yet, the row says which later part will cover it, and signoff/pending lists that
      - The column bench prints the far latch's slack (LE at the far column falling at 50% against
        HOLD_B at 50%) on both measured reads. The LE pulse itself is unchanged (pending:
        le_pulse_capture).
-     - latch_slack_sigma (sigma/mean at most 0.25, 30 samples at five corners). CI run H:
+     - latch_slack_sigma (sigma/mean at most 0.25, 30 samples at five corners). CI runs H and I:
        sigma/mean 0.126 to 0.156, thinnest slack 15.5 ps at ff_hot.
    * - R38
      - TMARGIN's shift was set against LE's closing edge, not the decision point.

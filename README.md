@@ -36,13 +36,13 @@ resets a register that landed set while the replica bitline was still low.
 The replica column is drawn in KLayout from the kit's PCells (doc/replica_column.rst) and
 simulated from its capacitance extraction in every macro and column run. Its stacks are set so
 that a nominal data bitline is well below the sensing trip point at SEN at the slow corners
-(mean 371.5 mV at ss_cold and 353.3 mV at sf_cold over 30 samples, column testbench in CI run H,
+(mean 371.5 mV at ss_cold and 353.3 mV at sf_cold over 30 samples, column testbench in CI run I,
 schematic with the extracted replica). Every other block is simulated from its schematic with estimated wire loads.
 
 ## Results
 
-CI run H is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
-ad7e203, 2026-12-23): `signoff run` of signoff/hohvik.toml on the schematics with the replica
+CI run I is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
+d7baa4c, 2026-12-23): `signoff run` of signoff/hohvik.toml on the schematics with the replica
 column extracted from its layout (capacitance only), then signoff/replica.toml on the extracted
 replica. Both ended SIGNOFF PASS. Every figure below is from that run. Transistor figures are
 from the schematic netlists with the extracted replica, model figures from the real-number model
@@ -61,7 +61,7 @@ in Icarus, and logic figures from Icarus and the OpenROAD flow.
 | access_energy | 2.5 pJ | 1.843 pJ | tt, every word and ACK checked | schematic, extracted replica | met |
 | standby_leakage_hot | 15 uA (stretch) | 9.18 uA | ff_hot | schematic, extracted replica | met (stretch, gates nothing) |
 | read_access_typical_0v9 | 5 ns (stretch) | 3.021 ns | tt, 0.9 V | schematic, extracted replica | met (stretch, gates nothing) |
-| model_agreement | 15 % | 5.44 % | ss_cold (tt 0.56 %) | model against the column testbench | met |
+| model_agreement | 15 % | 5.44 % | ss_cold (tt 0.55 %) | model against the column testbench | met |
 | model_access (project row) | 8 ns | 4.378 ns | ss_cold | model | met |
 | bist_bench | 0 failures | 0 | 12 cases | model and sequencer RTL, Icarus | met |
 | bist_reset | 0 bits | 0 | both reset cases | sequencer RTL, Icarus | met |
@@ -74,7 +74,7 @@ in Icarus, and logic figures from Icarus and the OpenROAD flow.
 | powerup (project row) | 30 ns | 8.29 ns | ss_cold, 40 ns ramp, sample 4, all 300 runs | schematic, extracted replica | met |
 | sen_delay (replica configuration) | 2.5 ns | 1.495 ns | ss_cold; DRC, LVS and the layout fault | extracted layout | met |
 
-Per corner (CI run H; access and ACK from the macro testbench, margins over the 30 samples of
+Per corner (CI run I; access and ACK from the macro testbench, margins over the 30 samples of
 the column testbench, both schematic with the extracted replica). The low margin is designed to
 four sigma of its spread above 150 mV, which the read_margin_low_sigma row holds.
 
@@ -94,11 +94,12 @@ ss_cold and one at 65% at tt, and a nominal cell passes with 32.9 and 59.3 mV. W
 the 150 mV edge lies between 65% and 75% at ss_cold and between 60% and 65% at tt, and reads
 first latch wrong at 45% (ss_cold) and 30% (tt).
 
-CI run H took 51.7 minutes of wall time and 341.4 CPU-minutes (user and system) on 8 cores,
-against a budget of 200 CPU-minutes, so the budget is missed (doc/cpu_time.rst has each
-testbench, and doc/design_notes.rst the attempts). doc/sweeps.rst has the sweeps of
-`make sweeps`, and doc/datasheet.rst every figure with its testbench, corner and source; its
-tables still give CI run G's figures except where marked.
+CI run I took 73.3 minutes of wall time and 482.0 CPU-minutes (user and system) on 8 cores,
+against a budget of 200 CPU-minutes, so the budget is missed. Every testbench, the unchanged ones
+too, ran 1.3 to 1.6 times as long as in CI run H (341.4 CPU-minutes, 51.7 minutes), because the
+machine ran slower (doc/cpu_time.rst has each testbench and the measure, and
+doc/design_notes.rst the attempts). doc/sweeps.rst has the sweeps of `make sweeps`, and
+doc/datasheet.rst every figure with its testbench, corner and source.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet, and the parts
 of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
@@ -125,10 +126,10 @@ The port rules that the testbenches keep:
 - A tester that waits for ACK samples its level before the first operation. ACK can toggle while
   the supply ramps.
 - The first operation starts at least 35 ns after the supply is up. The power-on signal
-  releases up to 8.3 ns after the supply reaches 90% of a 40 ns ramp (powerup row of CI run H,
+  releases up to 8.3 ns after the supply reaches 90% of a 40 ns ramp (powerup row of CI run I,
   ss_cold, 30 samples, schematic).
 
-| Supply | Cycle time (start to start) | Worst start to ACK in CI run H (macro testbench, schematic, extracted replica) |
+| Supply | Cycle time (start to start) | Worst start to ACK in CI run I (macro testbench, schematic, extracted replica) |
 |---|---|---|
 | 0.9 V | 18 ns | 10.93 ns (ss_cold), 7.59 ns (tt) |
 | 1.2 V | 8 ns | 3.80 ns (tt) |
@@ -136,9 +137,9 @@ The port rules that the testbenches keep:
 
 The cycle was set as 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at
 that supply, measured with `signoff sim` of the macro testbench before the LE pulse was added
-(13.06, 4.87 and 3.98 ns), so the ACK of run H comes with more room. A read absorbs up to
+(13.06, 4.87 and 3.98 ns), so the ACK of run I comes with more room. A read absorbs up to
 0.28 ns of address skew, the transition pulse width at ff_hot (`signoff sim` of
-benches/address_pulse.sp on the circuits of run H, schematic, nominal devices; no row runs it in
+benches/address_pulse.sp on the circuits of run H, which run I did not change, schematic, nominal devices; no row runs it in
 CI). The address-skew read of `make sweeps` applies 0.25 ns at ff_hot and read the final word
 with no bit error, in 1.314 ns (commit 9f626f1, schematic, nominal devices).
 
