@@ -34,9 +34,10 @@ Vio vdd_io 0 {vdd}
 * The 15 cells of row 1 hold 1, so they discharge the bitline when read. The measured cell
 * holds the opposite of its first write, the latch holds 0, the register is idle and the ACK
 * flip-flop's master is low. Each is a bistable node that an operating point could otherwise
-* leave at its metastable point. The DC sweep has no nodesets: the sensing inverter's output
-* depends on the bitline alone, and with nodesets on these nodes the sweep's first point failed
-* through gmin and source stepping in one draw at sf_cold (design notes).
+* leave at its metastable point, so the transient starts from these initial conditions. The DC
+* sweep has no nodesets: the sensing inverter's output depends on the bitline alone, and with
+* nodesets on these nodes the sweep's first point failed through gmin and source stepping in
+* one draw at sf_cold (design notes).
 .ic v(xdut.xcol.xb0.q)=0 v(xdut.xcol.xb0.qb)={vdd}
 .ic v(xdut.xcol.xb1.q)={vdd} v(xdut.xcol.xb1.qb)=0 v(xdut.xcol.xb2.q)={vdd} v(xdut.xcol.xb2.qb)=0
 .ic v(xdut.xcol.xb3.q)={vdd} v(xdut.xcol.xb3.qb)=0 v(xdut.xcol.xb4.q)={vdd} v(xdut.xcol.xb4.qb)=0
@@ -115,7 +116,7 @@ set num_threads=1
 * 0.5 mV sweep around it reads the trip point on the bitline. The first sweep starts at VDD,
 * where the forcing device leaves the idle column as it is. Started at 0 V, its first point
 * did not converge in one draw at sf_cold, through gmin and source stepping alike.
-* At -40 C a few draws in a hundred still fail Newton, gmin and source stepping at the first
+* At -40 C about one draw in a hundred still fails Newton, gmin and source stepping at the first
 * point of a sweep, and the transient operating point that ngspice tries last then fails with
 * its own steps of 100 ns. With steps of 10 ps over 50 ns it settles the idle column as the
 * transient does, and it runs only in the draws where the other three fail (design notes).
