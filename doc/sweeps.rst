@@ -3,8 +3,8 @@
 Sweeps outside CI
 =================
 
-Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-23 at commit 76e82e5, from
-the run folders of ``make sweeps`` made at commit 9f626f1
+Summarised by ``python3 -m hohvik.sweeps --collect`` on 2026-12-23 at commit afb7c1f, from
+the run folders of ``make sweeps`` made at commit 9f626f1, and 907a2f4 for column_300_sf_cold (the column testbench of CI run I)
 (schematic netlists with the replica column extracted
 from its layout; the crossings and the screen on nominal devices). Every figure is the
 worse one over the runs of its sweep. A run that gave no figure is listed as failed.
@@ -241,27 +241,27 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
      - high_margin_mv
      - 457.8
      - sf_cold_sample_291
-     - 297 of 300
+     - 300 of 300
    * - column_300_sf_cold
      - latch_errors
      - 0
      - sf_cold_sample_1
-     - 297 of 300
+     - 300 of 300
    * - column_300_sf_cold
      - latch_slack_ps
      - 52.78
      - sf_cold_sample_212
-     - 297 of 300
+     - 300 of 300
    * - column_300_sf_cold
      - low_margin_excess_mv
      - 91.31
      - sf_cold_sample_192
-     - 297 of 300
+     - 300 of 300
    * - column_300_sf_cold
      - low_margin_mv
      - 241.3
      - sf_cold_sample_192
-     - 297 of 300
+     - 300 of 300
    * - column_300_ss_cold
      - high_margin_mv
      - 509.4
@@ -1116,9 +1116,6 @@ worse one over the runs of its sweep. A run that gave no figure is listed as fai
 Failed runs
 -----------
 
-- column_300_sf_cold: sf_cold_sample_215
-- column_300_sf_cold: sf_cold_sample_234
-- column_300_sf_cold: sf_cold_sample_72
 - column_300_ss_cold: ss_cold_sample_108
 
 Not run
