@@ -1442,3 +1442,8 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
   382.6 mV, far latch slack 82.3 to 129.9 ps. ``hohvik.sweeps`` now counts a run as stopped on an ngspice error line or a
   failed measure, not on the warning that a stepping method failed, since ngspice then goes on
   to the next.
+- The 300-draw column run at sf_cold, rerun whole with the testbench of CI run I (``python3 -m
+  hohvik.sweeps --only column_300_sf_cold``, commit 907a2f4), finished all 300 draws, 3 of them
+  through the fallback: worst low margin 241.3 mV (sample 192), mean 346.2 mV, sigma 37.2 mV,
+  sigma/mean of the excess 0.19, every word latched right, thinnest far latch slack 52.8 ps.
+  The ss_cold run was not rerun whole.
