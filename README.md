@@ -96,8 +96,9 @@ first latch wrong at 45% (ss_cold) and 30% (tt).
 
 CI run I took 73.3 minutes of wall time and 482.0 CPU-minutes (user and system) on 8 cores,
 against a budget of 200 CPU-minutes, so the budget is missed. Every testbench, the unchanged ones
-too, ran 1.3 to 1.6 times as long as in CI run H (341.4 CPU-minutes, 51.7 minutes), because the
-machine ran slower (doc/cpu_time.rst has each testbench and the measure, and
+too, ran 1.3 to 1.6 times as long as in CI run H (341.4 CPU-minutes, 51.7 minutes): the machine
+ran slower, and the column testbench's rise (1.61 times against the macro's 1.33) may be partly
+its own, which was not measured apart (doc/cpu_time.rst has each testbench and the measure, and
 doc/design_notes.rst the attempts). doc/sweeps.rst has the sweeps of `make sweeps`, and
 doc/datasheet.rst every figure with its testbench, corner and source.
 
