@@ -17,6 +17,13 @@ PIN_TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 CELL_WIDTH = 4.8
 CELL_HEIGHT = 3.0
 
+# COLUMN TRACKS
+# Centre x of each vertical Metal2 line of a data column, from the column's left edge. The bit cell,
+# the write driver above the array and the precharge and sense latch below it put their pins there,
+# so that the blocks abut. Array rows may be flipped about x, never about y.
+COLUMN_TRACKS = {"WBL": 0.5, "VSS": 1.5, "RBL": 2.4, "VDD": 3.3, "WBLB": 4.3}
+TRACK_WIDTH = 0.3
+
 WIRE = 0.3      # Metal2 wires and stubs
 BUS = 0.5       # Metal3 buses of a stack column
 PAD = 0.31      # Metal1 and Metal2 landing of one via
