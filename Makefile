@@ -2,15 +2,21 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout picture plots flow bist unit pending signoff sweeps test clean
+.PHONY: FORCE all layout picture plots flow bist unit pending signoff sweeps test clean
 
 all: layout
 	signoff sim signoff/hohvik.toml macro --corner tt
 
 # DRAWN BLOCKS
-# The drawing takes under a second, so it is always redone.
-layout:
-	$(KLAYOUT_PYTHON) layout/replica_column.py build/gds/replica_column.gds
+# A drawing takes under a second, so it is always redone.
+BLOCKS := replica_column
+
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: FORCE
+	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+FORCE:
 
 picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/replica_column.gds doc/replica_column.png
