@@ -1446,4 +1446,9 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
   hohvik.sweeps --only column_300_sf_cold``, commit 907a2f4), finished all 300 draws, 3 of them
   through the fallback: worst low margin 241.3 mV (sample 192), mean 346.2 mV, sigma 37.2 mV,
   sigma/mean of the excess 0.19, every word latched right, thinnest far latch slack 52.8 ps.
-  The ss_cold run was not rerun whole.
+- The 300-draw column run at ss_cold, rerun whole with the same testbench (``python3 -m
+  hohvik.sweeps --only column_300_ss_cold --report build/sweeps_column_ss_cold.rst``, commit
+  08c5ebf, summary in doc/sweeps_column_ss_cold.rst), finished all 300 draws, 5 of them
+  (samples 86, 108, 112, 274 and 292) through the fallback: worst low margin 286.1 mV
+  (sample 192), mean 366.7 mV, sigma 24.9 mV, sigma/mean of the excess 0.115, every word
+  latched right, far latch slack mean 114.5 ps, sigma 18.1 ps, thinnest 56.9 ps.
