@@ -175,8 +175,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        ngspice's last fallback, each of those draws finished in a hand rerun, and so did draws
        1 to 300 at sf_cold in a copy of the deck cut to the trip-point sweep. The 300-draw run at
        sf_cold, rerun with the testbench of CI run I, finished all 300 draws (3 through the
-       fallback); the one at ss_cold was not rerun whole (pending: column_any_seed; design notes,
-       "Column testbench: an operating point that failed for one draw").
+       fallback), and so did the one at ss_cold (300 draws, 5 through the fallback, commit
+       08c5ebf; design notes, "Column testbench: an operating point that failed for one draw").
      - read-margin and latch rows (every one of the 150 column runs must give a figure).
    * - R19
      - The trip point was found through an ideal switch on the read bitline.
