@@ -15,7 +15,7 @@ PIN_TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 # BIT-CELL PITCH
 # The data column, its periphery and the replica's rows and dummy wordline all use it.
 CELL_WIDTH = 4.8
-CELL_HEIGHT = 3.0
+CELL_HEIGHT = 4.0
 
 # COLUMN TRACKS
 # Centre x of each vertical Metal2 line of a data column, from the column's left edge. The bit cell,
