@@ -9,17 +9,20 @@ all: layout
 
 # DRAWN BLOCKS
 # A drawing takes under a second, so it is always redone.
-BLOCKS := replica_column
+BLOCKS := replica_column bitcell precharge sense_latch write_driver
 
 layout: $(BLOCKS:%=build/gds/%.gds)
+	$(KLAYOUT_PYTHON) layout/column.py build/gds
 
 build/gds/%.gds: FORCE
 	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 FORCE:
 
+PICTURES := replica_column bitcell bitcell_tile column_blocks
+
 picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py build/gds/replica_column.gds doc/replica_column.png
+	for name in $(PICTURES); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$name.gds doc/$$name.png || exit 1; done
 
 # Datasheet curves from the run folders of the last `make signoff`, outside CI (needs matplotlib)
 plots:
