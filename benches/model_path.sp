@@ -51,21 +51,22 @@ Xreplica dwl_en pre_b tmargin sen dwl_far vdd 0 replica_column
 
 * CONTROL WIRES
 * As in the column testbench, with the gates of the 15 absent columns on PRE_B and WEN.
-Cpre_b pre_b 0 64.87f
-Cwen wen 0 36.01f
+Cpre_b pre_b 0 64.50f
+Cwen wen 0 44.89f
 Csen sen 0 13.06f
 Cdwl_far dwl_far 0 13.06f
-Crd_en rd_en 0 8.16f
-Cwr_en wr_en 0 8.16f
+Crd_en rd_en 0 10.88f
+Cwr_en wr_en 0 10.88f
 
 * ROWS
-* Row 0 is selected and carries one cell and the gates of the other 15.
+* Row 0 is selected and carries one cell, and the other 15 as their gates and the wire of one
+* extracted cell each, as in the column testbench. Row 1 has the wire of 16 extracted cells.
 XWL0 dec0 rd_en wr_en rwl0 wwl0 vdd 0 wordline_driver
-Crwl0 rwl0 0 32.26f
-Cwwl0 wwl0 0 33.46f
+Crwl0 rwl0 0 40.31f
+Cwwl0 wwl0 0 46.71f
 XWL1 dec1 rd_en wr_en rwl1 wwl1 vdd 0 wordline_driver
-Crwl1 rwl1 0 13.06f
-Cwwl1 wwl1 0 13.06f
+Crwl1 rwl1 0 22.51f
+Cwwl1 wwl1 0 28.06f
 
 * COLUMN PERIPHERY
 * The precharge and the write driver load PRE_B and WEN. The cell's bitline is not
@@ -73,43 +74,44 @@ Cwwl1 wwl1 0 13.06f
 XB0 wwl0 rwl0 wbl wblb cell_rbl vdd 0 bitcell
 XPRE pre_b cell_rbl vdd precharge
 XWRITE 0 wen wbl wblb vdd 0 write_driver
-Ccell_rbl cell_rbl 0 8.16f
-Cwbl wbl 0 8.16f
-Cwblb wblb 0 8.16f
+* The bitline wire of the other 15 cells, from one extracted cell
+Ccell_rbl cell_rbl 0 15.17f
+Cwbl wbl 0 11.67f
+Cwblb wblb 0 12.89f
 
 * LATCH ENABLE WIRE
+* As in the column testbench.
 Rle0 le le0 12
-Cle0 le0 0 0.82f
+Cle0 le0 0 1.57f
 Rle1 le0 le1 12
-Cle1 le1 0 0.82f
+Cle1 le1 0 1.57f
 Rle2 le1 le2 12
-Cle2 le2 0 0.82f
+Cle2 le2 0 1.57f
 Rle3 le2 le3 12
-Cle3 le3 0 0.82f
+Cle3 le3 0 1.57f
 Rle4 le3 le4 12
-Cle4 le4 0 0.82f
+Cle4 le4 0 1.57f
 Rle5 le4 le5 12
-Cle5 le5 0 0.82f
+Cle5 le5 0 1.57f
 Rle6 le5 le6 12
-Cle6 le6 0 0.82f
+Cle6 le6 0 1.57f
 Rle7 le6 le7 12
-Cle7 le7 0 0.82f
+Cle7 le7 0 1.57f
 Rle8 le7 le8 12
-Cle8 le8 0 0.82f
+Cle8 le8 0 1.57f
 Rle9 le8 le9 12
-Cle9 le9 0 0.82f
+Cle9 le9 0 1.57f
 Rle10 le9 le10 12
-Cle10 le10 0 0.82f
+Cle10 le10 0 1.57f
 Rle11 le10 le11 12
-Cle11 le11 0 0.82f
+Cle11 le11 0 1.57f
 Rle12 le11 le12 12
-Cle12 le12 0 0.82f
+Cle12 le12 0 1.57f
 Rle13 le12 le13 12
-Cle13 le13 0 0.82f
+Cle13 le13 0 1.57f
 Rle14 le13 le14 12
-Cle14 le14 0 0.82f
+Cle14 le14 0 1.57f
 Rle15 le14 le15 12
-Cle15 le15 0 0.82f
 Rle_far le15 le_far 192
 Cle_far le_far 0 13.06f
 

@@ -83,6 +83,8 @@ XDUM4 rbl VSS VSS VSS replica_stack
 XCAP1 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
 XCAP2 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
 XCAP3 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
+XCAP4 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
+XCAP5 rbl VSS VSS VSS sg13_lv_nmos w=20u l=0.13u $ one finger, drain on the bitline
 
 * PRECHARGE
 XPRE rbl PRE_B VDD VDD sg13_lv_pmos w=4u l=0.13u $ recharges the replica bitline within the data precharge time

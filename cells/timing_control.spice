@@ -131,6 +131,13 @@ XNT hold VDD so_b VSS sg13_lv_nmos w=0.6u l=0.13u $ the latch's transmission gat
 XPT hold VSS so_b VDD sg13_lv_pmos w=0.6u l=0.13u $ the latch's transmission gate, held open
 XPI Y hold VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ the latch's keeper inverter, doubled for the end NAND's gates
 XNI Y hold VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ the latch's keeper inverter, doubled for the end NAND's gates
+
+* DRAWN LATCH WIRE
+* The sense latch is drawn and the timing control is not, so the copy carries the drawn latch's
+* extracted wire on the same nodes, and the pulse grows with the drawn capture time.
+Cso_b so_b VSS 1.60f
+Chold hold VSS 1.46f
+Chold_b Y VSS 2.12f
 .ends tc_capture
 
 .subckt tc_end_nand Y A B VDD VSS

@@ -10,7 +10,7 @@ ON_STACKS = 3
 TMARGIN_STACKS = 3
 OFF_STACKS = 24
 STACK_COLUMNS = 2  # the positions are shared equally between the columns
-LOAD_DEVICES = 3   # wide off devices on the bitline, XCAP lines
+LOAD_DEVICES = 5   # wide off devices on the bitline, XCAP lines
 LOAD_WIDTH = 20.0
 
 # PITCHES

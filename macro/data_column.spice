@@ -24,10 +24,4 @@ XB15 WWL15 RWL15 wbl wblb RBL VDD VSS bitcell
 XPRE PRE_B RBL VDD precharge
 XSENSE RBL LE Q VDD VSS sense_latch
 XWRITE D WEN wbl wblb VDD VSS write_driver
-
-* BITLINE WIRES
-* 16 cell heights of Metal2 (48 um at 0.17 fF/um), lumped
-CRBL RBL VSS 8.16f
-Cwbl wbl VSS 8.16f
-Cwblb wblb VSS 8.16f
 .ends data_column

@@ -13,102 +13,56 @@ XDECODE A0 A1 A2 A3 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec1
 XREPLICA dwl_en pre_b TMARGIN sen dwl_far VDD VSS replica_column
 
 * CONTROL WIRES
-* Metal2 at 0.17 fF/um across 16 cell widths (77 um) or 16 cell heights (48 um), lumped
-Cpre_b pre_b VSS 13.87f
-Cwen wen VSS 13.06f
+* PRE_B and WEN cross the array in the drawn precharge and write driver rows, which carry
+* their wire. The others are not drawn yet: Metal2 at 0.17 fF/um across 16 cell widths
+* (77 um) or 16 cell heights (64 um), lumped. The short wires from the control to the
+* first column are not counted.
 Csen sen VSS 13.06f
 Cdwl_far dwl_far VSS 13.06f
-Crd_en rd_en VSS 8.16f
-Cwr_en wr_en VSS 8.16f
+Crd_en rd_en VSS 10.88f
+Cwr_en wr_en VSS 10.88f
 
 * LATCH ENABLE WIRE
-* LE passes every column, 12 ohm and 0.82 fF a cell width, and returns from
-* beyond the far column as LE_FAR over another 77 um (192 ohm, 13 fF).
+* LE crosses every column in the drawn sense latch, which carries its capacitance. Its
+* resistance, 12 ohm a cell width, and the return from beyond the far column as LE_FAR
+* over another 77 um (192 ohm, 13 fF) are estimates.
 Rle0 le le0 12
-Cle0 le0 VSS 0.82f
 Rle1 le0 le1 12
-Cle1 le1 VSS 0.82f
 Rle2 le1 le2 12
-Cle2 le2 VSS 0.82f
 Rle3 le2 le3 12
-Cle3 le3 VSS 0.82f
 Rle4 le3 le4 12
-Cle4 le4 VSS 0.82f
 Rle5 le4 le5 12
-Cle5 le5 VSS 0.82f
 Rle6 le5 le6 12
-Cle6 le6 VSS 0.82f
 Rle7 le6 le7 12
-Cle7 le7 VSS 0.82f
 Rle8 le7 le8 12
-Cle8 le8 VSS 0.82f
 Rle9 le8 le9 12
-Cle9 le9 VSS 0.82f
 Rle10 le9 le10 12
-Cle10 le10 VSS 0.82f
 Rle11 le10 le11 12
-Cle11 le11 VSS 0.82f
 Rle12 le11 le12 12
-Cle12 le12 VSS 0.82f
 Rle13 le12 le13 12
-Cle13 le13 VSS 0.82f
 Rle14 le13 le14 12
-Cle14 le14 VSS 0.82f
 Rle15 le14 le15 12
-Cle15 le15 VSS 0.82f
 Rle_far le15 le_far 192
 Cle_far le_far VSS 13.06f
 
 * ROWS
-* Each wordline carries 77 um of Metal2, lumped
+* Each wordline's wire across the array is the drawn cells' own.
 XWL0 dec0 rd_en wr_en rwl0 wwl0 VDD VSS wordline_driver
-Crwl0 rwl0 VSS 13.06f
-Cwwl0 wwl0 VSS 13.06f
 XWL1 dec1 rd_en wr_en rwl1 wwl1 VDD VSS wordline_driver
-Crwl1 rwl1 VSS 13.06f
-Cwwl1 wwl1 VSS 13.06f
 XWL2 dec2 rd_en wr_en rwl2 wwl2 VDD VSS wordline_driver
-Crwl2 rwl2 VSS 13.06f
-Cwwl2 wwl2 VSS 13.06f
 XWL3 dec3 rd_en wr_en rwl3 wwl3 VDD VSS wordline_driver
-Crwl3 rwl3 VSS 13.06f
-Cwwl3 wwl3 VSS 13.06f
 XWL4 dec4 rd_en wr_en rwl4 wwl4 VDD VSS wordline_driver
-Crwl4 rwl4 VSS 13.06f
-Cwwl4 wwl4 VSS 13.06f
 XWL5 dec5 rd_en wr_en rwl5 wwl5 VDD VSS wordline_driver
-Crwl5 rwl5 VSS 13.06f
-Cwwl5 wwl5 VSS 13.06f
 XWL6 dec6 rd_en wr_en rwl6 wwl6 VDD VSS wordline_driver
-Crwl6 rwl6 VSS 13.06f
-Cwwl6 wwl6 VSS 13.06f
 XWL7 dec7 rd_en wr_en rwl7 wwl7 VDD VSS wordline_driver
-Crwl7 rwl7 VSS 13.06f
-Cwwl7 wwl7 VSS 13.06f
 XWL8 dec8 rd_en wr_en rwl8 wwl8 VDD VSS wordline_driver
-Crwl8 rwl8 VSS 13.06f
-Cwwl8 wwl8 VSS 13.06f
 XWL9 dec9 rd_en wr_en rwl9 wwl9 VDD VSS wordline_driver
-Crwl9 rwl9 VSS 13.06f
-Cwwl9 wwl9 VSS 13.06f
 XWL10 dec10 rd_en wr_en rwl10 wwl10 VDD VSS wordline_driver
-Crwl10 rwl10 VSS 13.06f
-Cwwl10 wwl10 VSS 13.06f
 XWL11 dec11 rd_en wr_en rwl11 wwl11 VDD VSS wordline_driver
-Crwl11 rwl11 VSS 13.06f
-Cwwl11 wwl11 VSS 13.06f
 XWL12 dec12 rd_en wr_en rwl12 wwl12 VDD VSS wordline_driver
-Crwl12 rwl12 VSS 13.06f
-Cwwl12 wwl12 VSS 13.06f
 XWL13 dec13 rd_en wr_en rwl13 wwl13 VDD VSS wordline_driver
-Crwl13 rwl13 VSS 13.06f
-Cwwl13 wwl13 VSS 13.06f
 XWL14 dec14 rd_en wr_en rwl14 wwl14 VDD VSS wordline_driver
-Crwl14 rwl14 VSS 13.06f
-Cwwl14 wwl14 VSS 13.06f
 XWL15 dec15 rd_en wr_en rwl15 wwl15 VDD VSS wordline_driver
-Crwl15 rwl15 VSS 13.06f
-Cwwl15 wwl15 VSS 13.06f
 
 * DATA COLUMNS
 XCOL0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15

@@ -30,50 +30,50 @@ XDECODE A0 A1 A2 A3 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec1
 XREPLICA dwl_en pre_b TMARGIN sen dwl_far VDD VSS replica_column
 
 * CONTROL WIRES
-* The wire of the whole array, plus the gates of the 15 absent columns at 1.7 fF
-* per um of gate: 2.0 um on PRE_B (3.40 fF) and 0.9 um on WEN (1.53 fF).
-Cpre_b pre_b VSS 64.87f
-Cwen wen VSS 36.01f
+* The 15 absent columns on PRE_B and WEN, each as its gates at 1.7 fF per um (2.0 um on
+* PRE_B, 3.40 fF, and 0.9 um on WEN, 1.53 fF) and the wire of one extracted precharge
+* (0.90 fF) or write driver (1.46 fF). The others are estimates, as in the macro.
+Cpre_b pre_b VSS 64.50f
+Cwen wen VSS 44.89f
 Csen sen VSS 13.06f
 Cdwl_far dwl_far VSS 13.06f
-Crd_en rd_en VSS 8.16f
-Cwr_en wr_en VSS 8.16f
+Crd_en rd_en VSS 10.88f
+Cwr_en wr_en VSS 10.88f
 
 * LATCH ENABLE WIRE
-* As in the macro, with the 15 absent latches on their own taps and the
-* measured column at the far end.
+* As in the macro, with the 15 absent latches on their own taps, each with the LE wire of
+* one drawn latch (1.57 fF extracted), and the measured column at the far end.
 Rle0 le le0 12
-Cle0 le0 VSS 0.82f
+Cle0 le0 VSS 1.57f
 Rle1 le0 le1 12
-Cle1 le1 VSS 0.82f
+Cle1 le1 VSS 1.57f
 Rle2 le1 le2 12
-Cle2 le2 VSS 0.82f
+Cle2 le2 VSS 1.57f
 Rle3 le2 le3 12
-Cle3 le3 VSS 0.82f
+Cle3 le3 VSS 1.57f
 Rle4 le3 le4 12
-Cle4 le4 VSS 0.82f
+Cle4 le4 VSS 1.57f
 Rle5 le4 le5 12
-Cle5 le5 VSS 0.82f
+Cle5 le5 VSS 1.57f
 Rle6 le5 le6 12
-Cle6 le6 VSS 0.82f
+Cle6 le6 VSS 1.57f
 Rle7 le6 le7 12
-Cle7 le7 VSS 0.82f
+Cle7 le7 VSS 1.57f
 Rle8 le7 le8 12
-Cle8 le8 VSS 0.82f
+Cle8 le8 VSS 1.57f
 Rle9 le8 le9 12
-Cle9 le9 VSS 0.82f
+Cle9 le9 VSS 1.57f
 Rle10 le9 le10 12
-Cle10 le10 VSS 0.82f
+Cle10 le10 VSS 1.57f
 Rle11 le10 le11 12
-Cle11 le11 VSS 0.82f
+Cle11 le11 VSS 1.57f
 Rle12 le11 le12 12
-Cle12 le12 VSS 0.82f
+Cle12 le12 VSS 1.57f
 Rle13 le12 le13 12
-Cle13 le13 VSS 0.82f
+Cle13 le13 VSS 1.57f
 Rle14 le13 le14 12
-Cle14 le14 VSS 0.82f
+Cle14 le14 VSS 1.57f
 Rle15 le14 le15 12
-Cle15 le15 VSS 0.82f
 Rle_far le15 le_far 192
 Cle_far le_far VSS 13.06f
 
@@ -95,14 +95,13 @@ XLATCH13 le13 VDD VSS absent_latch
 XLATCH14 le14 VDD VSS absent_latch
 
 * ROWS
-* Row 0 carries the gates of the 15 absent cells: 0.75 um on RWL (1.28 fF) and
-* 0.8 um on WWL (1.36 fF) each.
+* Row 0 carries the 15 absent cells, each as its gates (0.75 um on RWL, 1.28 fF, and
+* 0.8 um on WWL, 1.36 fF) and the wire of one extracted cell (1.41 fF on RWL, 1.75 fF
+* on WWL). The 15 cells of row 1 carry their own wire.
 XWL0 dec0 rd_en wr_en rwl0 wwl0 VDD VSS wordline_driver
-Crwl0 rwl0 VSS 32.26f
-Cwwl0 wwl0 VSS 33.46f
+Crwl0 rwl0 VSS 40.31f
+Cwwl0 wwl0 VSS 46.71f
 XWL1 dec1 rd_en wr_en rwl1 wwl1 VDD VSS wordline_driver
-Crwl1 rwl1 VSS 13.06f
-Cwwl1 wwl1 VSS 13.06f
 
 * DATA COLUMN
 XCOL rwl0 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1
