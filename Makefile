@@ -19,10 +19,11 @@ build/gds/%.gds: FORCE
 
 FORCE:
 
-PICTURES := replica_column bitcell bitcell_tile column_blocks
+PICTURES := bitcell bitcell_tile column_blocks
 
 picture: layout
-	for name in $(PICTURES); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$name.gds doc/$$name.png || exit 1; done
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/replica_column.gds doc/replica_column.png
+	for name in $(PICTURES); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$name.gds doc/$$name.png 500 || exit 1; done
 
 # Datasheet curves from the run folders of the last `make signoff`, outside CI (needs matplotlib)
 plots:

@@ -6,6 +6,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1000
 view = lay.LayoutView()
 view.load_layout(gds)
 view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -14,4 +15,4 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.save_image(png, 1000, 780)
+view.save_image(png, width, width * 78 // 100)
