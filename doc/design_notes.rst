@@ -1452,3 +1452,65 @@ Read       ss_cold, TMARGIN low   ss_cold, TMARGIN high  tt, TMARGIN low        
   (samples 86, 108, 112, 274 and 292) through the fallback: worst low margin 286.1 mV
   (sample 192), mean 366.7 mV, sigma 24.9 mV, sigma/mean of the excess 0.115, every word
   latched right, far latch slack mean 114.5 ps, sigma 18.1 ps, thinnest 56.9 ps.
+
+Bit cell at the replica's row pitch
+-----------------------------------
+
+The bit cell was to be drawn at the 4.8 by 3.0 um pitch that the replica's read stacks and the
+assemblies' wire estimates assumed. No arrangement found passed DRC at 3.0 um.
+
+- Cause: the read port sits between the two storage halves, and its internal node X runs from
+  its NMOS to its PMOS. To keep Q and QB off X, Q crosses under the NMOS and QB over the PMOS,
+  each in a band of its own. The five Metal2 tracks of the column leave only two gaps wide
+  enough (0.7 um) for the landings up to the Metal3 wordlines, and the ntap needs a 1 um
+  buried layer.
+- Fix: the cell is 4.0 um tall, and the shared bit-cell height in layout/drawing.py is 4.0 um,
+  so the replica's read stacks are redrawn at that row pitch. The cell and its 2 by 2 tile pass
+  DRC and LVS (``signoff run signoff/bitcell.toml``).
+
+Read margin with drawn bitlines
+-------------------------------
+
+With the drawn bit cell in the macro configuration and the bitline estimates removed, the low
+read margin fell from 351.8 to 223.2 mV at sf_cold and from 372.4 to 266.6 mV at ss_cold
+(``signoff sim signoff/hohvik.toml column --corner C --samples 0``, nominal devices, against
+the same runs at commit 6e60f66 with the schematic cell). At sf_cold a sigma of about 31 mV
+would have left the excess over 150 mV at 2.4 sigma.
+
+- Cause: each drawn cell carries 1.01 fF of wire on RBL against the estimate's 0.51 fF, so the
+  16 cells carry 16.2 fF against 8.16 fF, and the read wordline 22.5 fF against 13.06 fF. The
+  replica's bitline did not grow with it, so SEN came at the same time on a bitline that had
+  moved less.
+- Attempts: four, five and six off devices of 20 um on the replica's bitline in place of three
+  (``LOAD_DEVICES`` in the layout script and ``XCAP`` lines in the schematic, LVS-matched) gave
+  306.5, 374.4 and 419.4 mV at sf_cold (column testbench, nominal, bit cell drawn).
+- Fix: five devices. With the precharge and the write driver drawn as well the margin is
+  360.3 mV at sf_cold, 375.9 mV at ss_cold and 434.6 mV at tt (nominal), and with the drawn
+  sense latch 370.7 mV at ss_cold and 424.0 mV at tt. The load is junction, as before, so the
+  ratio to a data bitline still holds when the capacitor corner moves against the transistors.
+
+Drawn sense latch slower than its schematic
+-------------------------------------------
+
+The first drawing of the sense latch (4.8 by 21.5 um, four logic rows) captured in 514.2 ps at
+ss_cold against 296.3 ps for its schematic (latch testbench, ``signoff run
+signoff/sense_latch.toml``), past the 416 ps LE pulse of the schematic macro.
+
+- Cause: wire on the latch's own nodes. Removing one net's capacitance at a time from the
+  extracted ss_cold deck brought the fall capture from 523 ps to 283 ps for HOLD, HOLD_B and
+  LE_B together, 369 ps for LE_B alone, 393 ps for LE and 428 ps for HOLD. HOLD_B carried
+  2.87 fF, LE_B 2.60 fF and HOLD 1.86 fF, with 0.62 fF between HOLD_B and LE_B.
+- Second drawing (4.8 by 16.15 um, three rows): the hold inverter, both keeper stacks and the
+  transmission gate on one shared-diffusion chain in each of the NMOS and PMOS rows, LE's
+  complement beside the gates it drives, and HOLD, HOLD_B and LE_B on Metal1 and poly only.
+  HOLD_B fell to 2.12 fF, LE_B to 1.07 fF and HOLD to 1.46 fF, and the capture to 403.4 ps at
+  ss_cold, 1.35 times the schematic at every corner. That still misses the block's 375 ps row,
+  which stays pending. The rest of HOLD_B's wire is a 2.6 um Metal2 drop to the output
+  stage's gate and the poly across the row's 1.7 um gap between NMOS and PMOS; moving the drop
+  1.5 um shorter gained about 1 ps.
+- Fix in the macro: the copy of the capture path that ends the LE pulse in the timing control
+  carries the drawn latch's extracted wire on the same nodes (1.60 fF on SO_B, 1.46 fF on HOLD,
+  2.12 fF on its output), as estimates, since the timing control is not drawn. The far latch's
+  slack is then 35.3 ps at tt, 131.1 ps at ss_cold and 24.0 ps at ff_hot (column testbench,
+  nominal), against 33.4 and 116.3 ps at tt and ss_cold in the same runs with the schematic
+  latch and the copy without wire.
