@@ -24,7 +24,7 @@ Part                   Devices
 Dummy row driver       two inverters at the near end, the second sized as a data wordline driver
 Dummy row              16 gate loads at the bit-cell width, DWL_FAR at the far end
 Stack wordline driver  first stage at the DWL_EN pin, second stage (two inverters in parallel) at the far end beside the stacks
-Bitline load           stack junctions, three one-finger off NMOS of 20 um, wire, the sensing gates
+Bitline load           stack junctions, five one-finger off NMOS of 20 um, wire, the sensing gates
 Sensing                data sensing inverter at twice its width (0.3/0.8 um NMOS, 2.4/0.13 um PMOS)
 SEN buffer             low-trip inverter (1.2 um NMOS), then a 7.2 um PMOS into the SEN wire
 =====================  ==================================================================
@@ -38,11 +38,11 @@ stage of the stack wordline driver, and the 16 gate loads follow at the bit-cell
 above the PMOS to the second stage at the far end, which drives the stack wordline up a Metal3
 bus into the stack columns.
 
-The read stacks stand in two columns at the bit-cell height of 3.0 um, all in one orientation,
+The read stacks stand in two columns at the bit-cell height of 4.0 um, all in one orientation,
 with a dummy stack at each end of each column. Every stack has its own substrate tap. Each column
 carries six Metal3 buses (stack wordline, VSS shield, bitline, VSS, VDD and TMARGIN), and each
 stack reaches them by Metal2 stubs, so a stack's kind is set only by where its gate stubs land.
-The shield keeps the stack wordline off the bitline. The three bitline load devices stand left
+The shield keeps the stack wordline off the bitline. The five bitline load devices stand left
 of the first column, each with its own tap, and reach the bitline and the shield on Metal2. The
 two columns are joined above the stacks, where the precharge PMOS, the sensing inverter and the
 two SEN buffers sit.
@@ -62,7 +62,7 @@ ON stacks                 ``ON_STACKS = 3``                           lines ``XO
 TMARGIN stacks            ``TMARGIN_STACKS = 3``                      lines ``XTM1`` to ``XTM3``
 OFF stacks                ``OFF_STACKS = 24``                         lines ``XOFF1`` to ``XOFF24``
 Columns                   ``STACK_COLUMNS = 2``                       four ``XDUM`` lines (two a column)
-Bitline load devices      ``LOAD_DEVICES = 3``, ``LOAD_WIDTH = 20.0``  lines ``XCAP1`` to ``XCAP3``
+Bitline load devices      ``LOAD_DEVICES = 5``, ``LOAD_WIDTH = 20.0``  lines ``XCAP1`` to ``XCAP5``
 ========================  ==========================================  ====================================
 
 The sum of the first three must divide evenly by the number of columns. After a change, run
@@ -95,7 +95,8 @@ The row holds the delay to 2.5 ns with TMARGIN low. The Budgets section of Hohvi
 gives 1.8 ns to the bitline and replica stage and 1.3 ns to the wordline enable and driver.
 
 The counts were set on the column testbench with this extraction (doc/design_notes.rst,
-Replica delay made mostly of its own discharge). In the extraction the replica bitline carries
+Replica delay made mostly of its own discharge), and the load devices again once the data
+column was drawn (Read margin with drawn bitlines). In the extraction the replica bitline carries
 39 fF of wire and the stack wordline 28.5 fF (first cut of this floorplan, four load devices).
 TMARGIN high moves SEN 0.48 ns earlier at ss_cold and 0.11 ns at tt. The TMARGIN screen is in
 the design notes (TMARGIN with the stack wordline).

@@ -33,8 +33,12 @@ passes 0.61 to 0.75 V (power-up testbench rerun at commit c2eee20, 10 us ramp, e
 and mismatch sample, schematic), and a SEN level
 resets a register that landed set while the replica bitline was still low.
 
-The replica column is drawn in KLayout from the kit's PCells (doc/replica_column.rst) and
-simulated from its capacitance extraction in every macro and column run. Its stacks are set so
+The replica column, the bit cell, the precharge, the sense latch and the write driver are drawn
+in KLayout from the kit's PCells and plain shapes (doc/replica_column.rst,
+doc/column_layout.rst) and simulated from their capacitance extraction in every testbench that
+uses them. The other blocks (row decoder, wordline drivers, transition detector, enable
+register, timing control, power-on cell) are simulated from their schematics, and the wires
+that no script draws yet carry estimated loads in the assemblies. Its stacks are set so
 that a nominal data bitline is well below the sensing trip point at SEN at the slow corners
 (mean 371.5 mV at ss_cold and 353.3 mV at sf_cold over 30 samples, column testbench in CI run I,
 schematic with the extracted replica). Every other block is simulated from its schematic with estimated wire loads.
@@ -147,10 +151,10 @@ with no bit error, in 1.314 ns (commit 9f626f1, schematic, nominal devices).
 ## Use
 
 ```
-make           # draw the replica column, then run the macro testbench at tt
+make           # draw the blocks, then run the macro testbench at tt
 make test      # everything from source, the unit tests, the pending list, signoff run on each configuration
-make layout    # build/gds/replica_column.gds from layout/replica_column.py
-make picture   # doc/replica_column.png from that GDS
+make layout    # build/gds/ from layout/: replica column, bit cell and tile, precharge, sense latch, write driver, placed data column
+make picture   # the layout pictures in doc/ from those GDS files
 make sweeps    # outside CI: crossings, 300-sample column runs, address skew, TMARGIN screen, doc/sweeps.rst
 make bist      # March C- bench and reset test of the BIST sequencer on the model, in Icarus
 make flow      # the sequencer through the stock OpenROAD flow, slacks at the slow and fast corners
@@ -163,7 +167,7 @@ The tools it needs:
 
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (models and OSDI devices).
 - `signoff`, the project's sign-off command, which runs every testbench at the corners of the
-  locked limits file, runs DRC, LVS and extraction of the drawn replica, and judges each figure.
+  locked limits file, runs DRC, LVS and extraction of the drawn blocks, and judges each figure.
   Only its last line `SIGNOFF PASS` is a sign-off.
 - KLayout's Python module with the kit's PCells (`$PYTHON_EXE`, else `python3`).
 - Python 3 with NumPy, and pytest for the unit tests.
@@ -181,11 +185,11 @@ The tools it needs:
 | rtl/ | The March C- BIST sequencer (doc/bist.rst) |
 | model/ | The real-number SystemVerilog model of the macro and its Icarus testbench (doc/model.rst) |
 | flow/ | The OpenROAD flow script of the sequencer, its configuration and constraints (doc/bist_flow.rst) |
-| layout/ | The KLayout script that draws the replica column, and the script of its picture |
-| macro/ | Hand-written assemblies with the estimated wire loads: the data column, the macro (`hohvik`) and the column slice of the column testbench |
+| layout/ | The KLayout scripts that draw the replica column, the bit cell, the precharge, the sense latch and the write driver, their shared primitives and the column's pitch and tracks (drawing.py), the placement of a data column (column.py) and the picture script |
+| macro/ | Hand-written assemblies with the estimated loads of the wires that no script draws yet: the data column, the macro (`hohvik`) and the column slice of the column testbench |
 | benches/ | Hand-written ngspice testbenches |
 | hohvik/ | Python: the measurement scripts that signoff runs after a deck (SNM, write trip, macro check), the model and BIST benches, the sweeps runner and the plot script |
 | sweeps/ | The crossing corners and the read-stack patches (deliberate test bugs) of `make sweeps` |
 | tests/ | Unit tests of the measurement scripts, their inputs in tests/cases/, the BIST testbenches in tests/bist/, planted faults in tests/faults/ |
-| signoff/ | The configurations (hohvik, replica), the copy of the locked limits, and the pending list |
-| doc/ | Datasheet, design review, design notes, blocks as built, replica layout, model, BIST and flow notes, CPU time of each testbench, and the datasheet's plots (drawn by `python3 -m hohvik.plots`) |
+| signoff/ | The configurations (hohvik for the specification; replica, bitcell, precharge, sense_latch and write_driver for the drawn blocks), the copy of the locked limits, and the pending list |
+| doc/ | Datasheet, design review, design notes, blocks as built, replica and data column layout, model, BIST and flow notes, CPU time of each testbench, the sweeps, the datasheet's plots (drawn by `python3 -m hohvik.plots`) and the layout pictures |
