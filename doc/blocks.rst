@@ -46,10 +46,11 @@ The leaf blocks follow the plan's block table. These ports and structures differ
        in a standalone decoder testbench (schematic, not kept in the repository), and 0.57 ns from
        the address pin in the address testbench.
    * - replica_column
-     - Five replica stacks, 15 TMARGIN stacks and ten off stacks on the replica bitline in two
+     - Three replica stacks, three TMARGIN stacks and 24 off stacks on the replica bitline in two
        columns, with a dummy stack at each end of each column, the dummy wordline driver (sized as
-       a data wordline driver) with 16 read-port gate loads, a 4 um precharge PMOS, and a copy of
-       the data sensing inverter.
+       a data wordline driver) with 16 read-port gate loads, a stack wordline driver of its own,
+       five one-finger off NMOS of 20 um as bitline load, a 4 um precharge PMOS, and a copy of
+       the data sensing inverter at twice its width.
        Drawn by layout/replica_column.py and simulated from its extraction (see Replica column layout).
      - The stacks sit at bit-cell pitch so that the replica bitline has a data bitline's
        junctions, wire and leakage. Its load has no capacitor, so it tracks a data bitline
@@ -58,4 +59,6 @@ The leaf blocks follow the plan's block table. These ports and structures differ
      - Hand-written assembly subcircuits ``data_column``, ``hohvik`` and ``hohvik_column`` in
        macro/. The data column has an RBL port so that the column testbench can reach the
        bitline. LE runs past every column and returns from beyond the far one as LE_FAR.
+       The bit cell, precharge, sense latch and write driver are drawn (doc/column_layout.rst),
+       so the assemblies carry estimated loads only for the wires that no script draws yet.
      - signoff lists leaf blocks only, and the testbenches include these levels.

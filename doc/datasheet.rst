@@ -174,9 +174,12 @@ schematic block runs (the replica extracted), and the rows marked model from the
 Area
 ----
 
-Area is reported and never binding. Only the replica column is drawn: its layout covers
-8,839 um2 (replica configuration, CI run I). The array and the other blocks are
-simulated from their schematics with estimated wire loads and have no layout. The March C-
+Area is reported and never binding. The replica column covers 10,708 um2, the bit cell
+19.2 um2 (4.8 by 4.0 um), the 16 by 16 array 4,915 um2 and a data column with its write
+driver, precharge and sense latch 506 um2 (4.8 by 105.35 um), so 16 columns take 8,091 um2
+(doc/column_layout.rst). The row decoder, the wordline drivers and the control blocks are
+simulated from their schematics with estimated wire loads and have no layout, so the macro's
+area is not known yet. The March C-
 sequencer, placed and routed by the OpenROAD flow, has 4,139 um2 of cells on a 21,386 um2 die
 (doc/bist_flow.rst).
 
