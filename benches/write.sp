@@ -3,7 +3,10 @@ Hohvik bitcell write margin
 * Reltol stays at its default. With 1e-4, Newton fell into a cycle on WWL as the cell flipped in
 * rare draws, and every retry at an eighth of the step failed again down to 1e-21 s. The flip
 * voltage is read on a slow sweep, within 0.3% of a run at 0.1 ns steps with the tight reltol.
-.option klu
+* The drawn cell's coupling capacitors of 0.01 to 0.2 fF hold less charge than the default
+* chgtol, and without a tighter one Newton cycled on the driven wordlines as the cell flipped,
+* down to 1e-21 s, in 1 of 250 draws with seed 1 and another with seed 11.
+.option klu chgtol=1e-16
 
 .param side=0
 .csparam supply={vdd}
@@ -15,10 +18,11 @@ VHIGH high 0 {vdd}
 VLOW low 0 0
 
 * WORDLINES
+* Each carries the wire of a drawn row of 16 cells (28.1 fF on WWL, 22.5 fF on RWL, extracted).
 XWWL wwl low vdd 0 sg13g2_inv_1
 XRWL rwl high vdd 0 sg13g2_inv_1
-CWWL wwl 0 15f
-CRWL rwl 0 15f
+CWWL wwl 0 28f
+CRWL rwl 0 22.5f
 
 * BITLINES
 * Side 0 writes Q=1 with a low pulse on WBLB, holds WBLB high and sweeps WBL

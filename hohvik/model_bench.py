@@ -34,11 +34,28 @@ class BenchError(Exception):
 
 # DECKS
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUBCKT_BLOCK = re.compile(r"^\s*\.subckt\s.*?^\s*\.ends\b[^\n]*", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+def missing_subcircuits(cell_file, netlist):
+    """The subcircuits of a cell file that the netlist does not define, such as the bit cell's
+    storage half once the bit cell comes from its extraction."""
+    try:
+        cells = pathlib.Path(cell_file).read_text()
+        defined = {name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text())}
+    except OSError as error:
+        raise BenchError(f"cannot read {error.filename}") from None
+    return [block for block in SUBCKT_BLOCK.findall(cells)
+            if SUBCKT.match(block).group(1).lower() not in defined]
+
+
 def compose(deck, header, netlist, pdk_root, overrides=None, control_lines=None, save_extra=None):
     """The text of a testbench with the corner's header, the cells and the kit's standard cells.
 
-    The cells come from the netlist, so a deck's own includes of cells/ are dropped. Parameter
-    overrides go ahead of the control block, since the last definition wins.
+    The cells come from the netlist, so of a deck's own includes of cells/ only the subcircuits
+    that the netlist lacks are kept. Parameter overrides go ahead of the control block, since the
+    last definition wins.
     """
     lines = deck.splitlines()
     if not lines or not lines[0].strip():
@@ -52,6 +69,8 @@ def compose(deck, header, netlist, pdk_root, overrides=None, control_lines=None,
         stripped = line.strip().lower()
         if stripped.startswith(".include"):
             if "/cells/" in line:
+                cell_file = line.split(None, 1)[1].strip().replace("$ROOT", str(ROOT))
+                body += missing_subcircuits(cell_file, netlist)
                 continue
             target = line.split(None, 1)[1].strip()
             if not target.startswith(("/", "$")):

@@ -159,16 +159,25 @@ tran 1n 10n
 """
 
 
-def test_compose():
-    text = model_bench.compose(DECK, "/h.spice", "/n.spice", "/pdk", overrides={"pulse": "1.8n"},
+def test_compose(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt bitcell WWL RWL WBL WBLB RBL VDD VSS\n.ends bitcell\n")
+    text = model_bench.compose(DECK, "/h.spice", str(netlist), "/pdk", overrides={"pulse": "1.8n"},
                                control_lines=["wrdata w.txt v(q)"], save_extra="v(re)")
     lines = text.splitlines()
-    assert lines[:3] == ["Title line", ".include /h.spice", ".include /n.spice"]
+    assert lines[:3] == ["Title line", ".include /h.spice", f".include {netlist}"]
     assert f".include {model_bench.ROOT / 'macro/hohvik_column.spice'}" in lines
     assert not any("cells/bitcell" in line for line in lines)
+    assert ".subckt bitcell_half IN OUT WWL BL VDD VSS" in lines
+    assert not any(line.startswith(".subckt bitcell ") for line in lines)
     assert lines.index(".param pulse=1.8n") == lines.index(".control") - 1
     assert lines.index("wrdata w.txt v(q)") == lines.index(".endc") - 1
     assert "save v(q) v(re)" in lines
+
+
+def test_compose_needs_readable_netlist(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="cannot read"):
+        model_bench.compose(DECK, "/h.spice", str(tmp_path / "absent.spice"), "/pdk")
 
 
 def test_compose_needs_control():
