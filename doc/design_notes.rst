@@ -1514,3 +1514,46 @@ signoff/sense_latch.toml``), past the 416 ps LE pulse of the schematic macro.
   slack is then 35.3 ps at tt, 131.1 ps at ss_cold and 24.0 ps at ff_hot (column testbench,
   nominal), against 33.4 and 116.3 ps at tt and ss_cold in the same runs with the schematic
   latch and the copy without wire.
+
+Write testbench on the drawn cell
+---------------------------------
+
+CI run J (commit 9336d91), the first whole run on the drawn blocks, lost one write draw of 250:
+at ff_hot, 0.9 V, sample 1 the sweep stopped at 516.5 ns with "timestep too small" (1.25e-21 s)
+and "trouble with node wwl". With seed 11 sample 110040 at ss_cold stopped the same way.
+
+- Cause: the drawn cell couples Q and QB onto the wordlines and bitlines through capacitors of
+  0.01 to 0.2 fF, whose charge is below ngspice's default chgtol of 1e-14 C, and as the cell
+  flipped Newton cycled on the wordline that a kit inverter holds high.
+- Attempts, each on the stopped decks by hand: the drawn row's 28 fF on WWL in place of 15 fF
+  finished sample 1 but not sample 110040; WWL from a source moved the failure to RWL
+  (sample 110048). Without KLU, with RWL from a source, with ``cshunt=1e-15`` or with
+  ``chgtol=1e-16`` the deck of sample 110048 finished.
+- Fix: ``chgtol=1e-16`` in the write testbench, and the drawn row's wire on its wordlines
+  (28 fF on WWL, 22.5 fF on RWL). The whole write bench at the CI seed and at seeds 1, 7 and 11
+  (``signoff sim signoff/hohvik.toml write``, 250 draws each) finished every draw, worst
+  211.6, 187.1, 197.9 and 211.6 mV, all at sf_cold.
+
+Model bench without the storage half
+------------------------------------
+
+In CI run J the model bench stopped at both corners on its SNM deck: "unknown subckt
+bitcell_half". The bench drops a deck's includes of cells/, since the cells come from signoff's
+netlist, and once the bit cell comes from its extraction that netlist has no storage half. The
+bench now keeps, of such an include, the subcircuits that the netlist does not define (a unit
+test covers it). ``signoff sim signoff/hohvik.toml model --corner tt,ss_cold`` then gave
+access_error_pct 0.473% at tt and 5.038% at ss_cold.
+
+Write-margin fault on the drawn cell
+------------------------------------
+
+The planted bit-cell fault is a schematic patch (the pull-up at 1.5 um for 0.15 um). In CI
+run J signoff reported that write_margin failed without it too; with the bench fixed, the
+patch still cannot reach the write testbench, which simulates the drawn cell's extraction.
+
+- Attempts at a layout patch in its place: the pull-up of one half drawn at l=0.13 um for
+  0.25 um gave 160.1 mV at sf_cold (write testbench at sf_cold and ss_cold, CI seed), which
+  the 100 mV row passes; drawn at 0.3 or 0.4 um wide it merged Q's net with a neighbour, so
+  the testbench found no Q, which is not a figure.
+- The fault stays pending. The bit cell's layout fault (the read gates' landing on WWL) is
+  caught by LVS.
