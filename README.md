@@ -38,73 +38,90 @@ in KLayout from the kit's PCells and plain shapes (doc/replica_column.rst,
 doc/column_layout.rst) and simulated from their capacitance extraction in every testbench that
 uses them. The other blocks (row decoder, wordline drivers, transition detector, enable
 register, timing control, power-on cell) are simulated from their schematics, and the wires
-that no script draws yet carry estimated loads in the assemblies. Its stacks are set so
-that a nominal data bitline is well below the sensing trip point at SEN at the slow corners
-(mean 371.5 mV at ss_cold and 353.3 mV at sf_cold over 30 samples, column testbench in CI run I,
-schematic with the extracted replica). Every other block is simulated from its schematic with estimated wire loads.
+that no script draws yet carry estimated loads in the assemblies. The replica's stacks and
+bitline load are set so that a nominal data bitline is well below the sensing trip point at SEN
+at the slow corners (mean 360.9 mV at ss_cold and 338.9 mV at sf_cold over 30 samples, column
+testbench in CI run K, drawn blocks).
 
 ## Results
 
-CI run I is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
-d7baa4c, 2026-12-23): `signoff run` of signoff/hohvik.toml on the schematics with the replica
-column extracted from its layout (capacitance only), then signoff/replica.toml on the extracted
-replica. Both ended SIGNOFF PASS. Every figure below is from that run. Transistor figures are
-from the schematic netlists with the extracted replica, model figures from the real-number model
-in Icarus, and logic figures from Icarus and the OpenROAD flow.
+CI run K is the last whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, commit
+9aff83f, 2026-12-23). `signoff run` of signoff/hohvik.toml simulated the bit cell, the
+precharge, the sense latch, the write driver and the replica column from the capacitance
+extraction of their layouts, and every other block from its schematic. It ended SIGNOFF OPEN,
+not PASS: every row below is met, and the one open item is the planted bit-cell fault, whose
+schematic patch no longer reaches the write testbench now that the cell is drawn (pending:
+hohvik:faults:bitcell_pullup_width). signoff/replica.toml, bitcell.toml, precharge.toml and
+write_driver.toml ended SIGNOFF PASS, and sense_latch.toml SIGNOFF OPEN on its capture row.
+Every figure below is from run K. "Drawn" in the Source column means the bit cell, precharge,
+sense latch and write driver extracted with the replica, the other blocks as schematics.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt, both patterns | schematic | met |
-| function | 0 bits | 0 bits | all five corners, both patterns | schematic | met |
-| read_access | 8 ns | 4.540 ns | ss_cold pattern=0 | schematic, extracted replica | met |
-| read_margin_low | 150 mV | 264.0 mV | sf_cold sample 7, all 150 runs | schematic, extracted replica | met |
-| read_margin_high | 150 mV | 457.3 mV | fs_hot sample 17, all 150 runs | schematic, extracted replica | met |
-| hold_snm | 150 mV | 297.2 mV | ff_hot vdd=0.9 sample 29 | schematic | met |
-| write_margin | 100 mV | 184.9 mV | sf_cold vdd=0.9 sample 22 | schematic | met |
-| standby_leakage | 0.5 uA | 0.085 uA | tt | schematic, extracted replica | met |
-| access_energy | 2.5 pJ | 1.843 pJ | tt, every word and ACK checked | schematic, extracted replica | met |
-| standby_leakage_hot | 15 uA (stretch) | 9.18 uA | ff_hot | schematic, extracted replica | met (stretch, gates nothing) |
-| read_access_typical_0v9 | 5 ns (stretch) | 3.021 ns | tt, 0.9 V | schematic, extracted replica | met (stretch, gates nothing) |
-| model_agreement | 15 % | 5.44 % | ss_cold (tt 0.55 %) | model against the column testbench | met |
-| model_access (project row) | 8 ns | 4.378 ns | ss_cold | model | met |
+| function_typical | 0 bits | 0 bits | tt, both patterns | drawn | met |
+| function | 0 bits | 0 bits | all five corners, both patterns | drawn | met |
+| read_access | 8 ns | 5.013 ns | ss_cold pattern=1 | drawn | met |
+| read_margin_low | 150 mV | 255.7 mV | sf_cold sample 7, all 150 runs | drawn | met |
+| read_margin_high | 150 mV | 440.5 mV | fs_hot sample 5, all 150 runs | drawn | met |
+| hold_snm | 150 mV | 297.2 mV | ff_hot vdd=0.9 sample 29 | schematic storage halves (a DC figure, which a capacitance extraction does not move) | met |
+| write_margin | 100 mV | 211.6 mV | sf_cold vdd=0.9 sample 24 | extracted bit cell | met |
+| standby_leakage | 0.5 uA | 0.089 uA | tt | drawn | met |
+| access_energy | 2.5 pJ | 2.087 pJ | tt, every word and ACK checked | drawn | met |
+| standby_leakage_hot | 15 uA (stretch) | 9.88 uA | ff_hot | drawn | met (stretch, gates nothing) |
+| read_access_typical_0v9 | 5 ns (stretch) | 3.297 ns | tt, 0.9 V | drawn | met (stretch, gates nothing) |
+| model_agreement | 15 % | 5.04 % | ss_cold (tt 0.47 %) | model against the column testbench, drawn | met |
+| model_access (project row) | 8 ns | 4.86 ns | ss_cold | model, from block testbenches on the drawn blocks | met |
 | bist_bench | 0 failures | 0 | 12 cases | model and sequencer RTL, Icarus | met |
 | bist_reset | 0 bits | 0 | both reset cases | sequencer RTL, Icarus | met |
 | bist_setup_slack | 0 ns | 14.448 ns | slow and fast, 5% derate | routed sequencer, OpenSTA | met |
 | bist_hold_slack | 0 ns | 0.147 ns | slow and fast, 5% derate | routed sequencer, OpenSTA | met |
 | bist_route | 0 | 0 | detailed routing | OpenROAD flow | met |
-| latch (project row) | 0 reads | 0 reads | all 150 column runs | schematic, extracted replica | met |
-| read_margin_low_sigma (project row) | 0.25 | 0.154 | sf_cold | schematic, extracted replica | met |
-| latch_slack_sigma (project row) | 0.25 | 0.156 | ss_cold | schematic, extracted replica | met |
-| powerup (project row) | 30 ns | 8.29 ns | ss_cold, 40 ns ramp, sample 4, all 300 runs | schematic, extracted replica | met |
-| sen_delay (replica configuration) | 2.5 ns | 1.495 ns | ss_cold; DRC, LVS and the layout fault | extracted layout | met |
+| latch (project row) | 0 reads | 0 reads | all 150 column runs | drawn | met |
+| read_margin_low_sigma (project row) | 0.25 | 0.201 | sf_cold | drawn | met |
+| latch_slack_sigma (project row) | 0.25 | 0.154 | ss_cold | drawn | met |
+| powerup (project row) | 30 ns | 8.33 ns | ss_cold, 40 ns ramp, sample 16, all 300 runs | replica extracted, control path schematic | met |
+| sen_delay (replica configuration) | 2.5 ns | 1.849 ns | ss_cold; DRC, LVS and the layout fault | extracted replica | met |
+| read_current (bitcell configuration) | 25 uA min | 27.81 uA | ss_cold; DRC and LVS of the cell and its 2 by 2 tile, the layout fault | extracted cell | met |
+| restore (precharge configuration) | 0.4 ns | 0.351 ns | ss_cold; DRC and LVS | extracted precharge | met |
+| write_drive (write_driver configuration) | 1.0 ns | 0.761 ns | ss_cold; DRC and LVS | extracted write driver | met |
+| capture (sense_latch configuration) | 375 ps | 403.4 ps | ss_cold; DRC and LVS pass | extracted latch | missed, pending |
 
-Per corner (CI run I; access and ACK from the macro testbench, margins over the 30 samples of
-the column testbench, both schematic with the extracted replica). The low margin is designed to
-four sigma of its spread above 150 mV, which the read_margin_low_sigma row holds.
+Per corner (CI run K; access and ACK from the macro testbench, margins over the 30 samples of
+the column testbench, both on the drawn blocks). The low margin is designed to four sigma of
+its spread above 150 mV, which the read_margin_low_sigma row holds.
 
 | Corner | Read access | Start to ACK | Low margin mean | Low margin sigma | Low margin worst | High margin worst |
 |---|---|---|---|---|---|---|
-| tt | 1.501 ns | 3.799 ns | 455.5 mV | 21.4 mV | 401.8 mV | 566.2 mV |
-| ss_cold | 4.540 ns | 10.926 ns | 371.5 mV | 21.0 mV | 304.2 mV | 518.5 mV |
-| ff_hot | 1.192 ns | 3.023 ns | 417.9 mV | 23.9 mV | 369.3 mV | 495.2 mV |
-| sf_cold | 3.217 ns | 7.948 ns | 353.3 mV | 31.3 mV | 264.0 mV | 463.6 mV |
-| fs_hot | 2.902 ns | 7.345 ns | 345.1 mV | 18.9 mV | 290.9 mV | 457.3 mV |
+| tt | 1.616 ns | 3.936 ns | 416.5 mV | 34.2 mV | 354.4 mV | 544.0 mV |
+| ss_cold | 5.013 ns | 11.466 ns | 360.9 mV | 25.8 mV | 294.7 mV | 498.0 mV |
+| ff_hot | 1.266 ns | 3.116 ns | 368.2 mV | 34.8 mV | 319.0 mV | 477.5 mV |
+| sf_cold | 3.548 ns | 8.302 ns | 338.9 mV | 37.9 mV | 255.7 mV | 446.2 mV |
+| fs_hot | 3.137 ns | 7.644 ns | 319.1 mV | 28.1 mV | 261.9 mV | 440.5 mV |
 
-TMARGIN high fails every cell whose margin with TMARGIN low is under 150 mV and passes a nominal
-array at ss_cold and tt (screen of `make sweeps` at commit 9f626f1: the column testbench with
-the read-stack patches, nominal devices, schematic with the extracted replica; doc/sweeps.rst
-and doc/design_notes.rst). With TMARGIN high a cell at 75% of its read stack's width fails at
-ss_cold and one at 65% at tt, and a nominal cell passes with 32.9 and 59.3 mV. With TMARGIN low
-the 150 mV edge lies between 65% and 75% at ss_cold and between 60% and 65% at tt, and reads
-first latch wrong at 45% (ss_cold) and 30% (tt).
+Against CI run I, on the schematic column, the drawn blocks made read access 6 to 10% longer
+(4.540 to 5.013 ns at ss_cold) and access energy 13% higher (1.843 to 2.087 pJ), because every
+drawn bitline and wordline is heavier than its estimate (doc/column_layout.rst). The replica's
+bitline load was raised from three to five devices for the heavier read bitline, which keeps the
+low margin's mean within 40 mV of run I's at every corner, and the LE pulse's copy of the capture path carries the drawn
+latch's wire.
 
-CI run I took 73.3 minutes of wall time and 482.0 CPU-minutes (user and system) on 8 cores,
-against a budget of 200 CPU-minutes, so the budget is missed. Every testbench, the unchanged ones
-too, ran 1.3 to 1.6 times as long as in CI run H (341.4 CPU-minutes, 51.7 minutes): the machine
-ran slower, and the column testbench's rise (1.61 times against the macro's 1.33) may be partly
-its own, which was not measured apart (doc/cpu_time.rst has each testbench and the measure, and
-doc/design_notes.rst the attempts). doc/sweeps.rst has the sweeps of `make sweeps`, and
-doc/datasheet.rst every figure with its testbench, corner and source.
+The TMARGIN screen was last run on the schematic column (screen of `make sweeps` at commit
+9f626f1, nominal devices, schematic with the extracted replica; doc/sweeps.rst and
+doc/design_notes.rst). There TMARGIN high failed every cell whose margin with TMARGIN low was
+under 150 mV and passed a nominal array at ss_cold and tt: a cell at 75% of its read stack's
+width failed at ss_cold and one at 65% at tt, and a nominal cell passed with 32.9 and 59.3 mV.
+On the drawn column a nominal cell still reads right with TMARGIN high, but only 3.9 mV above
+the trip point at tt and 6.2 mV at ss_cold (model bench, `signoff sim`), and the screen has not
+been rerun (pending: tmargin_nominal_margin, sweeps_on_drawn_blocks).
+
+CI run K took 55.8 minutes of wall time and 362.1 CPU-minutes (user and system) on 8 cores,
+against a budget of 200 CPU-minutes, so the budget is missed. That is less than run I's 482.0,
+but run I's machine ran every unchanged testbench 1.3 to 1.6 times slower; against run H
+(341.4 CPU-minutes), whose unchanged testbenches took the same time as in run K, the drawn
+blocks cost 6% more in the macro runs and 17% more in the column runs (doc/cpu_time.rst has
+each testbench, and doc/design_notes.rst the attempts). doc/sweeps.rst and
+doc/sweeps_column_ss_cold.rst have the sweeps of `make sweeps`, and doc/datasheet.rst every
+figure with its testbench, corner and source.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Rows that are not met yet, and the parts
 of the specification that are not built yet, are listed in `signoff/pending` with their reasons.
@@ -131,21 +148,22 @@ The port rules that the testbenches keep:
 - A tester that waits for ACK samples its level before the first operation. ACK can toggle while
   the supply ramps.
 - The first operation starts at least 35 ns after the supply is up. The power-on signal
-  releases up to 8.3 ns after the supply reaches 90% of a 40 ns ramp (powerup row of CI run I,
-  ss_cold, 30 samples, schematic).
+  releases up to 8.3 ns after the supply reaches 90% of a 40 ns ramp (powerup row of CI run K,
+  ss_cold, 30 samples, control path schematic with the extracted replica).
 
-| Supply | Cycle time (start to start) | Worst start to ACK in CI run I (macro testbench, schematic, extracted replica) |
+| Supply | Cycle time (start to start) | Worst start to ACK in CI run K (macro testbench, drawn blocks) |
 |---|---|---|
-| 0.9 V | 18 ns | 10.93 ns (ss_cold), 7.59 ns (tt) |
-| 1.2 V | 8 ns | 3.80 ns (tt) |
-| 1.32 V | 6 ns | 3.02 ns (ff_hot) |
+| 0.9 V | 18 ns | 11.47 ns (ss_cold), 7.91 ns (tt) |
+| 1.2 V | 8 ns | 3.94 ns (tt) |
+| 1.32 V | 6 ns | 3.12 ns (ff_hot) |
 
 The cycle was set as 1 ns of setup and hold around WE plus 1.25 times the worst start to ACK at
 that supply, measured with `signoff sim` of the macro testbench before the LE pulse was added
-(13.06, 4.87 and 3.98 ns), so the ACK of run I comes with more room. A read absorbs up to
+(13.06, 4.87 and 3.98 ns), so the ACK of run K comes with more room. A read absorbs up to
 0.28 ns of address skew, the transition pulse width at ff_hot (`signoff sim` of
-benches/address_pulse.sp on the circuits of run H, which run I did not change, schematic, nominal devices; no row runs it in
-CI). The address-skew read of `make sweeps` applies 0.25 ns at ff_hot and read the final word
+benches/address_pulse.sp on the circuits of run H, schematic, nominal devices; no row runs it in
+CI, and it was not rerun with the drawn blocks, which do not load the transition detector or the
+decoder). The address-skew read of `make sweeps` applies 0.25 ns at ff_hot and read the final word
 with no bit error, in 1.314 ns (commit 9f626f1, schematic, nominal devices).
 
 ## Use
