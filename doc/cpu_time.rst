@@ -1,49 +1,58 @@
 CPU time of each testbench
 ==========================
 
-The table is from CI run I, the last whole CI run (``bash .ci/run`` in a fresh clone with an empty
-HOME, 2026-12-23, commit d7baa4c), written by ``python3 -m hohvik.cpu_time build/signoff/hohvik``.
-Each ngspice run is one single-threaded process, and signoff ran eight at a time, so the time from
-a run's deck (or a command's command line) to its last log line stands for its CPU time. The
-model bench runs its block decks, Icarus and the column deck one after another, and the flow
-bench runs OpenROAD on 2 cores, so its CPU time is up to twice the figure. ``time`` gave 482.0
-CPU-minutes (479.2 user and 2.9 system) for the whole of .ci/run and 73.3 minutes of wall time
-on 8 cores. Both configurations ended SIGNOFF PASS.
+The tables are from CI run K, the last whole CI run (``bash .ci/run`` in a fresh clone with an
+empty HOME, 2026-12-23, commit 9aff83f), written by ``python3 -m hohvik.cpu_time
+build/signoff/hohvik`` and, for the drawn blocks' configurations, ``python3 -m hohvik.cpu_time
+build/signoff/replica build/signoff/bitcell build/signoff/precharge build/signoff/sense_latch
+build/signoff/write_driver``. Each ngspice run is one single-threaded process, and signoff ran
+eight at a time, so the time from a run's deck (or a command's command line) to its last log
+line stands for its CPU time. The model bench runs its block decks, Icarus and the column deck
+one after another, and the flow bench runs OpenROAD on 2 cores, so its CPU time is up to twice
+the figure. ``time`` gave 362.1 CPU-minutes (360.0 user and 2.1 system) for the whole of .ci/run
+and 55.8 minutes of wall time on 8 cores. For its first 19 minutes a check of the planted faults
+(``signoff run signoff/hohvik.toml --only faults``, stopped by its own time-out) ran beside it at
+nice 10.
+
+Macro configuration (signoff/hohvik.toml, drawn bit cell, precharge, sense latch, write driver
+and replica):
 
 ========== ====== ================= ================= ==========
 Testbench  Runs   Mean per run (s)  Longest run (s)   Sum (min)
 ========== ====== ================= ================= ==========
-bist       1      0.7               0.7               0.0
-column     150    60.3              86.8              150.8
-energy     1      424.2             424.2             7.1
-flow       1      103.7             103.7             1.7
-macro      11     1366.2            1470.1            250.5
-model      2      122.9             126.4             4.1
-powerup    300    13.0              29.1              64.9
-snm        250    0.7               0.9               3.1
-write      250    1.2               1.4               4.8
-all        966                                        486.9
+bist       1      0.4               0.4               0.0
+column     150    43.9              100.4             109.8
+energy     1      287.4             287.4             4.8
+flow       1      74.1              74.1              1.2
+macro      11     1086.1            1171.9            199.1
+model      2      80.6              85.6              2.7
+powerup    300    8.4               14.8              41.9
+snm        250    0.4               0.6               1.8
+write      250    0.7               0.8               2.9
+all        966                                        364.3
 ========== ====== ================= ================= ==========
 
-Against CI run H (commit ad7e203, 341.4 CPU-minutes by ``time``, 51.7 minutes of wall time) every
-testbench took 1.3 to 1.6 times as long, the unchanged ones too: the macro runs 1366 s against
-1024 s, the energy run 424 s against 292 s, the power-up runs 13.0 s against 8.3 s, with the
-same decks, circuits and figures. The machine itself ran slower: the nominal tt column run
-(``signoff sim signoff/hohvik.toml column --corner tt --samples 0``, the same deck) took 39.9 s of
-user time at 17:12 and 50.3 s at 18:47 on an otherwise idle machine. For the first 31 minutes
-of run I five hand reruns of the column deck ran beside it at nice 10. The only change to a
-testbench between the two runs is the column deck's trip-point sweep (no nodesets, and a
-transient operating point as the last fallback, which no draw of run I used); its runs rose
-1.61 times against the macro's 1.33, so part of that rise may be its own and was not measured
-apart. Run H's table (macro 187.7, column 93.6, power-up 41.6, energy 4.9, write 2.8, model 2.6,
-SNM 1.9, flow 1.2 minutes) stands as the measure on a quieter machine.
+Drawn blocks' configurations (extracted layouts; DRC, LVS and extraction are not in the table
+and took about 1.5 minutes together):
 
-In run H the three planted faults of signoff/hohvik.toml took 94 s more, and the replica
-configuration under a minute. Against CI run G (575.2 CPU-minutes) the macro runs fell from 297.3 to 187.7
-minutes (KLU and a recovery path of three stages), and the column runs from 219.1 to 93.6 (five
-operations from an operating point, trip point from a DC sweep). The power-up runs rose from
-33.1 to 41.6 minutes with the step limit over the slow ramp.
+================== ====== ================= ================= ==========
+Testbench          Runs   Mean per run (s)  Longest run (s)   Sum (min)
+================== ====== ================= ================= ==========
+replica            5      15.8              17.3              1.3
+bitcell_read       5      0.6               0.7               0.1
+precharge_restore  5      1.4               1.4               0.1
+latch              5      9.6               9.8               0.8
+write_drive        5      1.1               1.1               0.1
+all                25                                         2.4
+================== ====== ================= ================= ==========
 
-The budget is 200 CPU-minutes for the whole sign-off; run H is 1.7 times over it and run I 2.4
-times. The eleven macro runs alone take 188 minutes (run H; 250.5 in run I), so the budget cannot close while each of the ten locked
-macro runs writes and reads all 16 words of both patterns at its corner (pending: ci_cost).
+The testbenches that the drawn blocks do not change took the same time as in CI run H (commit
+ad7e203, schematic column, 341.4 CPU-minutes by ``time``, 51.7 minutes): power-up 41.9 against
+41.6 minutes, energy 4.8 against 4.9, SNM 1.8 against 1.9, flow 1.2 against 1.2. So run K's
+machine ran at run H's speed, and CI run I (482.0 CPU-minutes), on which every unchanged
+testbench took 1.3 to 1.6 times as long, is no measure of the change. Against run H the drawn
+blocks cost 199.1 against 187.7 minutes in the macro runs (6% more) and 109.8 against 93.6 in
+the column runs (17% more): their extracted netlists carry coupling capacitors between the
+nodes of each cell, and the column runs' longest draw (100.4 s) is one of the draws that found
+its trip point through the transient fallback. The write runs took 2.9 minutes with the drawn
+cell and a tighter chgtol, against 2.8 in run H. The budget of 200 CPU-minutes is missed (pending: ci_cost).
