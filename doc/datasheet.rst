@@ -8,11 +8,12 @@ macro has no clock, and ACK toggles once at the end of every read and write. It 
 0.9 V to 1.32 V and from -40 C to 125 C on the kit's sg13_lv devices. A March C- sequencer
 (doc/bist.rst) tests it through its own ports.
 
-Figures from transistor simulation come from the schematic netlists of every block with the
-replica column extracted from its layout (capacitance only), and name the run that made them.
-The tables below are from CI run I (``bash .ci/run`` in a fresh clone with an empty HOME, commit
-d7baa4c, 2026-12-23), which ended SIGNOFF PASS for signoff/hohvik.toml and the replica
-configuration. Model figures come from the real-number model (doc/model.rst) with its parameters
+Figures from transistor simulation come from the capacitance extraction of the drawn blocks
+(bit cell, precharge, sense latch, write driver and replica column) and the schematics of the
+others, and name the run that made them. The tables below are from CI run K (``bash .ci/run`` in
+a fresh clone with an empty HOME, commit 9aff83f, 2026-12-23). signoff/hohvik.toml ended
+SIGNOFF OPEN there, with every row met and the planted bit-cell fault open, since its schematic
+patch no longer reaches the drawn cell (signoff/pending). Model figures come from the real-number model (doc/model.rst) with its parameters
 from block simulations at the same corner.
 
 Ports
@@ -90,12 +91,12 @@ data patterns, from the macro testbench (``macro``) with kit drivers on every in
 .. csv-table::
    :header: "Corner", "Read access", "Start to ACK", "Cycle used (start to start)", "Source"
 
-   "tt", "1.501 ns", "3.799 ns", "8 ns", "CI run I, macro"
-   "ss_cold", "4.540 ns", "10.926 ns", "18 ns", "CI run I, macro"
-   "ff_hot", "1.192 ns", "3.023 ns", "6 ns", "CI run I, macro"
-   "sf_cold", "3.217 ns", "7.948 ns", "18 ns", "CI run I, macro"
-   "fs_hot", "2.902 ns", "7.345 ns", "18 ns", "CI run I, macro"
-   "tt, 0.9 V", "3.021 ns", "7.594 ns", "18 ns", "CI run I, macro (stretch row)"
+   "tt", "1.616 ns", "3.936 ns", "8 ns", "CI run K, macro"
+   "ss_cold", "5.013 ns", "11.466 ns", "18 ns", "CI run K, macro"
+   "ff_hot", "1.266 ns", "3.116 ns", "6 ns", "CI run K, macro"
+   "sf_cold", "3.548 ns", "8.302 ns", "18 ns", "CI run K, macro"
+   "fs_hot", "3.137 ns", "7.644 ns", "18 ns", "CI run K, macro"
+   "tt, 0.9 V", "3.297 ns", "7.909 ns", "18 ns", "CI run K, macro (stretch row)"
 
 The specification's limit is 8 ns at 0.9 V, slow and cold. The cycle at each supply is 1 ns of
 setup and hold around WE plus 1.25 times the longest start to ACK at the slowest corner of that
@@ -107,9 +108,9 @@ testbench before the LE pulse was added. ACK is now earlier than those figures.
 
    "Setup of A and D before WE rises", "0.5 ns", "applied by the macro and column testbenches, which meet every row with it; not characterised for a minimum"
    "Hold of A and D after WE falls", "0.5 ns", "as applied, as above"
-   "Address skew absorbed by a read", "0.28 ns", "transition pulse at ff_hot, benches/address_pulse.sp on the circuits of CI run H (unchanged since), nominal devices, schematic; no row runs it in CI. The skew read of make sweeps at 0.25 ns read the final word"
-   "Power-on release", "0.60 to 0.76 V", "powerup testbench, 10 us ramp, every corner and 30 samples, CI run I, schematic"
-   "Control path idle after 90% of the supply", "8.29 ns", "powerup testbench, worst of 300 runs (40 ns and 10 us ramps), CI run I, schematic"
+   "Address skew absorbed by a read", "0.28 ns", "transition pulse at ff_hot, benches/address_pulse.sp on the circuits of CI run H, nominal devices, schematic; no row runs it in CI, and the drawn blocks, which do not load the detector or the decoder, were not put in it. The skew read of make sweeps at 0.25 ns read the final word (schematic column)"
+   "Power-on release", "0.60 to 0.76 V", "powerup testbench, 10 us ramp, every corner and 30 samples, CI run K, control path schematic with the extracted replica"
+   "Control path idle after 90% of the supply", "8.33 ns", "powerup testbench, worst of 300 runs (40 ns and 10 us ramps), CI run K, as above"
 
 Margins and power
 -----------------
@@ -117,59 +118,59 @@ Margins and power
 .. csv-table::
    :header: "Figure", "Limit", "Worst", "Where and source"
 
-   "Read margin, discharging bitline", "150 mV", "264.0 mV", "sf_cold sample 7, column testbench, 30 samples at each corner, CI run I, schematic with the extracted replica"
-   "Read margin, high bitline", "150 mV", "457.3 mV", "fs_hot sample 17, column testbench, as above"
-   "Hold SNM at 0.9 V", "150 mV", "297.2 mV", "ff_hot vdd=0.9 sample 29, snm testbench, 50 samples at each corner, CI run I, schematic"
-   "Write margin at 0.9 V", "100 mV", "184.9 mV", "sf_cold vdd=0.9 sample 22, write testbench, 50 samples at each corner, CI run I, schematic"
-   "Standby current", "0.5 uA", "0.085 uA", "tt, macro testbench, CI run I"
-   "Standby current, hot (stretch row)", "15 uA", "9.18 uA", "ff_hot, macro testbench, CI run I"
-   "Access energy", "2.5 pJ", "1.843 pJ", "tt, energy testbench, every word and ACK checked, CI run I"
+   "Read margin, discharging bitline", "150 mV", "255.7 mV", "sf_cold sample 7, column testbench, 30 samples at each corner, CI run K, drawn blocks"
+   "Read margin, high bitline", "150 mV", "440.5 mV", "fs_hot sample 5, column testbench, as above"
+   "Hold SNM at 0.9 V", "150 mV", "297.2 mV", "ff_hot vdd=0.9 sample 29, snm testbench, 50 samples at each corner, CI run K, schematic storage halves (a DC figure)"
+   "Write margin at 0.9 V", "100 mV", "211.6 mV", "sf_cold vdd=0.9 sample 24, write testbench, 50 samples at each corner, CI run K, extracted bit cell"
+   "Standby current", "0.5 uA", "0.089 uA", "tt, macro testbench, CI run K, drawn blocks"
+   "Standby current, hot (stretch row)", "15 uA", "9.88 uA", "ff_hot, macro testbench, CI run K, drawn blocks"
+   "Access energy", "2.5 pJ", "2.087 pJ", "tt, energy testbench, every word and ACK checked, CI run K, drawn blocks"
 
 The low margin is designed to four sigma of its spread above 150 mV. Over the 30 samples of each
-corner in CI run I (column testbench, schematic with the extracted replica):
+corner in CI run K (column testbench, drawn blocks):
 
 .. csv-table::
    :header: "Corner", "Low margin, mean", "Sigma", "Worst", "Far latch slack, mean", "Sigma", "Thinnest"
 
-   "tt", "455.5 mV", "21.4 mV", "401.8 mV", "33.1 ps", "4.2 ps", "24.6 ps"
-   "ss_cold", "371.5 mV", "21.0 mV", "304.2 mV", "114.7 ps", "17.9 ps", "83.2 ps"
-   "ff_hot", "417.9 mV", "23.9 mV", "369.3 mV", "22.4 ps", "3.3 ps", "15.5 ps"
-   "sf_cold", "353.3 mV", "31.3 mV", "264.0 mV", "94.8 ps", "13.8 ps", "68.5 ps"
-   "fs_hot", "345.1 mV", "18.9 mV", "290.9 mV", "69.8 ps", "9.4 ps", "52.2 ps"
+   "tt", "416.5 mV", "34.2 mV", "354.4 mV", "36.0 ps", "4.3 ps", "27.9 ps"
+   "ss_cold", "360.9 mV", "25.8 mV", "294.7 mV", "130.2 ps", "20.0 ps", "92.7 ps"
+   "ff_hot", "368.2 mV", "34.8 mV", "319.0 mV", "24.8 ps", "3.3 ps", "17.8 ps"
+   "sf_cold", "338.9 mV", "37.9 mV", "255.7 mV", "114.1 ps", "15.1 ps", "86.1 ps"
+   "fs_hot", "319.1 mV", "28.1 mV", "261.9 mV", "77.5 ps", "10.1 ps", "56.8 ps"
 
 Model
 -----
 
 The model testbench (``model``) measures each stage on its block at the corner, writes the
-parameters, and runs one write and one read in Icarus and on the column testbench (CI run I,
-schematic with the extracted replica). Its reads start on RE, so its access is shorter than the
+parameters, and runs one write and one read in Icarus and on the column testbench (CI run K,
+drawn blocks). Its reads start on RE, so its access is shorter than the
 macro's, whose reads start on an address change. The stages, margins and standby are from the
-schematic block runs (the replica extracted), and the rows marked model from the model in Icarus.
+block runs (the drawn blocks extracted), and the rows marked model from the model in Icarus.
 
 .. csv-table::
    :header: "Figure", "tt", "ss_cold", "Unit"
 
-   "Read access, model", "1.501", "4.378", "ns"
-   "Read access, transistors (column testbench)", "1.493", "4.630", "ns"
-   "Model against transistors (model_agreement, at most 15 %)", "0.55", "5.44", "%"
-   "Read access with TMARGIN high, model", "1.394", "3.899", "ns"
+   "Read access, model", "1.621", "4.860", "ns"
+   "Read access, transistors (column testbench)", "1.613", "5.118", "ns"
+   "Model against transistors (model_agreement, at most 15 %)", "0.47", "5.04", "%"
+   "Read access with TMARGIN high, model", "1.479", "4.221", "ns"
    "T_DETECT, start edge to ATD", "0.147", "0.473", "ns"
    "T_PULSE, transition pulse", "0.469", "0.968", "ns"
    "T_WORDLINE, pulse end to DWL_EN", "0.160", "0.478", "ns"
-   "T_REPLICA, DWL_EN to SEN", "0.423", "1.581", "ns"
-   "T_REPLICA with TMARGIN high", "0.316", "1.102", "ns"
-   "T_LATCH, SEN to LE at the far latch", "0.109", "0.308", "ns"
-   "T_OUTPUT, LE to Q", "0.193", "0.570", "ns"
-   "T_READ_ACK, read start to ACK (block testbenches)", "3.841", "10.808", "ns"
-   "T_WRITE_ACK, write start to ACK (block testbenches)", "3.482", "9.907", "ns"
-   "Read start to ACK, transistors (column testbench)", "3.821", "11.073", "ns"
-   "Write start to ACK, transistors (column testbench)", "3.568", "10.498", "ns"
-   "Low margin, nominal devices", "458.5", "372.4", "mV"
-   "Low margin with TMARGIN high, nominal devices", "65.9", "27.7", "mV"
-   "High margin, nominal devices", "576.6", "527.9", "mV"
+   "T_REPLICA, DWL_EN to SEN", "0.502", "1.935", "ns"
+   "T_REPLICA with TMARGIN high", "0.360", "1.296", "ns"
+   "T_LATCH, SEN to LE at the far latch", "0.116", "0.323", "ns"
+   "T_OUTPUT, LE to Q", "0.227", "0.683", "ns"
+   "T_READ_ACK, read start to ACK (block testbenches)", "4.020", "11.441", "ns"
+   "T_WRITE_ACK, write start to ACK (block testbenches)", "3.618", "10.341", "ns"
+   "Read start to ACK, transistors (column testbench)", "3.997", "11.730", "ns"
+   "Write start to ACK, transistors (column testbench)", "3.730", "11.103", "ns"
+   "Low margin, nominal devices", "424.0", "370.7", "mV"
+   "Low margin with TMARGIN high, nominal devices", "3.9", "6.2", "mV"
+   "High margin, nominal devices", "554.3", "510.4", "mV"
    "Hold SNM at 0.9 V, nominal devices", "382.2", "414.1", "mV"
-   "Write margin at 0.9 V, nominal devices", "321.0", "252.2", "mV"
-   "Standby, sum of the blocks", "0.076", "0.026", "uA"
+   "Write margin at 0.9 V, nominal devices", "320.1", "251.3", "mV"
+   "Standby, sum of the blocks", "0.076", "0.023", "uA"
 
 Area
 ----
@@ -187,7 +188,9 @@ Curves
 ------
 
 The plots are drawn by ``python3 -m hohvik.plots`` (``make plots``) from the run folders of
-CI run I, and the layout picture by ``layout/picture.py`` (``make picture``).
+CI run K, and the layout pictures by ``layout/picture.py`` (``make picture``). The butterfly
+plot's figures did not change from CI run I, since the SNM testbench uses the schematic storage
+halves.
 
 .. figure:: butterfly_0v9.png
 
@@ -195,14 +198,18 @@ CI run I, and the layout picture by ``layout/picture.py`` (``make picture``).
 
 .. figure:: read_ss_cold.png
 
-   Read of a stored 1 at ss_cold, 0.9 V and -40 C, sample 1 of the column testbench, schematic
-   with the extracted replica.
+   Read of a stored 1 at ss_cold, 0.9 V and -40 C, sample 1 of the column testbench, drawn
+   blocks.
 
 .. figure:: access_corners.png
 
    Read access at each corner (tt at 1.2 V and 27 C, ff_hot at 1.32 V and 125 C, the others at
-   0.9 V), the worse of the two patterns, macro testbench, schematic with the extracted replica.
+   0.9 V), the worse of the two patterns, macro testbench, drawn blocks.
 
 .. figure:: replica_column.png
 
    The replica column as drawn.
+
+.. figure:: bitcell_tile.png
+
+   Four bit cells as the array places them, the upper row flipped about x (doc/column_layout.rst).
