@@ -51,7 +51,8 @@ assembled column.
 Blocks
 ------
 
-Each row holds at every corner on the extracted block. The figures are from CI run J.
+Each row is run at every corner on the extracted block. The figures are from CI run K
+(commit 9aff83f).
 
 ==============  ==============  =====================================================  ===========  ===========
 Block           Size (um)       Row                                                    Limit        Worst

@@ -71,11 +71,12 @@ The sum of the first three must divide evenly by the number of columns. After a 
 Results
 -------
 
-The figures below are from ``signoff run signoff/replica.toml`` at commit 01e4a99 on the
-extracted layout (capacitance only, no mismatch). It ended SIGNOFF PASS: DRC found no error in
-the kit's deck, LVS matched, and the planted fault (the TMARGIN stacks' driver gates drawn onto
-the stack wordline bus) was caught by LVS. The cell is 8,839 um2, most of which is the empty
-corner between the dummy row and the stack columns.
+The figures below are from ``signoff run signoff/replica.toml`` in CI run K (commit 9aff83f) on
+the extracted layout (capacitance only, no mismatch). It ended SIGNOFF PASS: DRC found no error
+in the kit's deck, LVS matched, and the planted fault (the TMARGIN stacks' driver gates drawn
+onto the stack wordline bus) was caught by LVS. The cell is 10,708 um2 with 156.9 fF of
+extracted wiring, most of its area the empty corner between the dummy row and the stack
+columns.
 
 The delay is taken from DWL_EN's rising edge at the replica's port, driven by a kit buffer, to
 SEN's rising edge. SEN and DWL_FAR carry the timing control's gate inputs (kit gates) and a kit
@@ -84,11 +85,11 @@ MIM capacitor of 13 fF that stands for the 77 um wire across the array.
 =========  =====================  ======================  ======================
 Corner     DWL_EN to SEN (ns)     TMARGIN high (ns)       DWL_EN to DWL_FAR (ns)
 =========  =====================  ======================  ======================
-tt         0.404                  0.293                   0.148
-ss_cold    1.495                  1.013                   0.459
-ff_hot     0.277                  0.207                   0.111
-sf_cold    1.104                  0.754                   0.335
-fs_hot     0.803                  0.577                   0.282
+tt         0.483                  0.339                   0.148
+ss_cold    1.849                  1.207                   0.459
+ff_hot     0.325                  0.236                   0.111
+sf_cold    1.356                  0.894                   0.335
+fs_hot     0.966                  0.670                   0.282
 =========  =====================  ======================  ======================
 
 The row holds the delay to 2.5 ns with TMARGIN low. The Budgets section of Hohvik architecture
@@ -96,7 +97,8 @@ gives 1.8 ns to the bitline and replica stage and 1.3 ns to the wordline enable 
 
 The counts were set on the column testbench with this extraction (doc/design_notes.rst,
 Replica delay made mostly of its own discharge), and the load devices again once the data
-column was drawn (Read margin with drawn bitlines). In the extraction the replica bitline carries
-39 fF of wire and the stack wordline 28.5 fF (first cut of this floorplan, four load devices).
+column was drawn (Read margin with drawn bitlines). In the first cut of this floorplan (four
+load devices, 3.0 um rows) the replica bitline carried 39 fF of wire and the stack wordline
+28.5 fF.
 TMARGIN high moves SEN 0.48 ns earlier at ss_cold and 0.11 ns at tt. The TMARGIN screen is in
 the design notes (TMARGIN with the stack wordline).
