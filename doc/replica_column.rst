@@ -55,15 +55,15 @@ Counts
 
 Each count is set in two places, which LVS holds equal:
 
-========================  ==========================================  ====================================
-Count                     Layout script (top of the file)             Schematic (cells/replica_column.spice)
-========================  ==========================================  ====================================
-ON stacks                 ``ON_STACKS = 3``                           lines ``XON1`` to ``XON3``
-TMARGIN stacks            ``TMARGIN_STACKS = 3``                      lines ``XTM1`` to ``XTM3``
-OFF stacks                ``OFF_STACKS = 24``                         lines ``XOFF1`` to ``XOFF24``
-Columns                   ``STACK_COLUMNS = 2``                       four ``XDUM`` lines (two a column)
-Bitline load devices      ``LOAD_DEVICES = 5``, ``LOAD_WIDTH = 20.0``  lines ``XCAP1`` to ``XCAP5``
-========================  ==========================================  ====================================
+====================  ===========================================  ======================================
+Count                 Layout script (top of the file)              Schematic (cells/replica_column.spice)
+====================  ===========================================  ======================================
+ON stacks             ``ON_STACKS = 3``                            lines ``XON1`` to ``XON3``
+TMARGIN stacks        ``TMARGIN_STACKS = 3``                       lines ``XTM1`` to ``XTM3``
+OFF stacks            ``OFF_STACKS = 24``                          lines ``XOFF1`` to ``XOFF24``
+Columns               ``STACK_COLUMNS = 2``                        four ``XDUM`` lines (two a column)
+Bitline load devices  ``LOAD_DEVICES = 5``, ``LOAD_WIDTH = 20.0``  lines ``XCAP1`` to ``XCAP5``
+====================  ===========================================  ======================================
 
 The sum of the first three must divide evenly by the number of columns. After a change, run
 ``make layout`` and ``signoff run signoff/replica.toml`` for DRC, LVS and the delay row.
