@@ -48,6 +48,14 @@ Xoff14 rbl 0 0 0 sg13_lv_nmos w=0.6u l=0.13u
 Xoff15 rbl 0 0 0 sg13_lv_nmos w=0.6u l=0.13u
 Xwire rbl 0 cap_cmim w=3.24u l=3.24u
 
+* SENSE LATCH INPUT
+* The sensing inverter of sense_latch at the bitline's end, driving a kit inverter, and the drawn
+* latch's own RBL wire (1.27 fF extracted, a kit MIM capacitor).
+XSP sense rbl vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XSN sense rbl 0 0 sg13_lv_nmos w=0.15u l=0.8u
+Xbuffer open_buffer sense vdd 0 sg13g2_inv_1
+Xlatch_wire rbl 0 cap_cmim w=0.87u l=0.87u
+
 .control
 set num_threads=1
 save v(pre_b) v(rbl)
