@@ -58,12 +58,14 @@ Each row is run at every corner on the extracted block. The figures are from CI 
 Block           Size (um)       Row                                                    Limit        Worst
 ==============  ==============  =====================================================  ===========  ===========
 bitcell         4.80 x 4.00     read current of a stored 1 into RBL at VDD             25 uA min    27.81 uA
-precharge       4.80 x 4.40     RBL from 0 V back to 95% of VDD after PRE_B falls      0.4 ns max   0.351 ns
+precharge       4.80 x 4.40     RBL from 0 V back to 95% of VDD after PRE_B falls      0.4 ns max   0.393 ns
 sense_latch     4.80 x 16.15    LE at the far latch to HOLD_B at half VDD              375 ps max   403.4 ps
 write_driver    4.80 x 20.80    WEN rising to the driven write bitline at 10% of VDD   1.0 ns max   0.761 ns
 ==============  ==============  =====================================================  ===========  ===========
 
-Every worst figure is at ss_cold. The read current is a steady state, so a capacitance-only
+Every worst figure is at ss_cold. The precharge's is from ``signoff run signoff/precharge.toml``
+after its testbench gained the sense latch's input and wire on RBL (commit fa1bb7b); run K gave
+0.351 ns without them. The read current is a steady state, so a capacitance-only
 extraction cannot move it and the row catches device errors only. The precharge and write
 driver benches load their bitlines with the drawn cells' extracted wire (kit MIM capacitors)
 and 15 or 16 off access devices.

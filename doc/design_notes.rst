@@ -1557,3 +1557,15 @@ patch still cannot reach the write testbench, which simulates the drawn cell's e
   the testbench found no Q, which is not a figure.
 - The fault stays pending. The bit cell's layout fault (the read gates' landing on WWL) is
   caught by LVS.
+
+Another seed on the drawn blocks
+--------------------------------
+
+Each mismatch row's thinnest corner was run once more with seed 5 on the drawn blocks (commit
+fa1bb7b, ``signoff sim signoff/hohvik.toml BENCH --corner C --seed 5``), and every draw
+finished: the column testbench at sf_cold and ss_cold (60 draws, worst low margin 282.2 mV,
+sigma/mean of the excess 0.160 at sf_cold, far latch slack sigma/mean 0.185 at ss_cold, every
+word latched right), the hold SNM at ff_hot (50 draws, worst 298.5 mV) and the power-up at
+ss_cold (60 draws, worst 8.39 ns). The write testbench ran at seeds 1, 7 and 11 (above). Both
+sigma/mean figures stay under the 0.25 that puts the mean four sigma of the spread above its
+bar.

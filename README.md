@@ -82,7 +82,7 @@ sense latch and write driver extracted with the replica, the other blocks as sch
 | powerup (project row) | 30 ns | 8.33 ns | ss_cold, 40 ns ramp, sample 16, all 300 runs | replica extracted, control path schematic | met |
 | sen_delay (replica configuration) | 2.5 ns | 1.849 ns | ss_cold; DRC, LVS and the layout fault | extracted replica | met |
 | read_current (bitcell configuration) | 25 uA min | 27.81 uA | ss_cold; DRC and LVS of the cell and its 2 by 2 tile, the layout fault | extracted cell | met |
-| restore (precharge configuration) | 0.4 ns | 0.351 ns | ss_cold; DRC and LVS | extracted precharge | met |
+| restore (precharge configuration) | 0.4 ns | 0.393 ns | ss_cold; DRC and LVS; `signoff run signoff/precharge.toml` at commit fa1bb7b with the sense latch's input added to the bitline (0.351 ns without it in run K) | extracted precharge | met |
 | write_drive (write_driver configuration) | 1.0 ns | 0.761 ns | ss_cold; DRC and LVS | extracted write driver | met |
 | capture (sense_latch configuration) | 375 ps | 403.4 ps | ss_cold; DRC and LVS pass | extracted latch | missed, pending |
 
