@@ -53,7 +53,7 @@ not PASS: every row below is met, and the one open item is the planted bit-cell 
 schematic patch no longer reaches the write testbench now that the cell is drawn (pending:
 hohvik:faults:bitcell_pullup_width). signoff/replica.toml, bitcell.toml, precharge.toml and
 write_driver.toml ended SIGNOFF PASS, and sense_latch.toml SIGNOFF OPEN on its capture row.
-Every figure below is from run K. "Drawn" in the Source column means the bit cell, precharge,
+Every figure below is from run K. CI run L, the same command on a fresh clone of commit 56dd56c (53.8 minutes, 352.6 CPU-minutes on 8 cores), exited 0 with the same verdicts and every row's worst figure the same, and gave the precharge's restore time of 0.393 ns after its testbench gained the sense latch's input. "Drawn" in the Source column means the bit cell, precharge,
 sense latch and write driver extracted with the replica, the other blocks as schematics.
 
 | Row | Limit | Worst figure | Where | Source | Status |
