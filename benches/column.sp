@@ -31,8 +31,9 @@ Vmacro vdd_macro 0 {vdd}
 Vio vdd_io 0 {vdd}
 
 * STARTING STATE
-* The 15 cells of row 1 hold 1, so they discharge the bitline when read. The measured cell
-* holds the opposite of its first write, the latch holds 0, the register is idle and the ACK
+* The 15 cells of row 1 hold 1, so they discharge the bitline when read. Of the absent columns'
+* cells in row 0, 7 hold 1 and 8 hold 0, as in a checkerboard word. The measured cell holds the
+* opposite of its first write, the latch holds 0, the register is idle and the ACK
 * flip-flop's master is low. Each is a bistable node that an operating point could otherwise
 * leave at its metastable point, so the transient starts from these initial conditions. The DC
 * sweep has no nodesets: the sensing inverter's output depends on the bitline alone, and with
@@ -47,6 +48,21 @@ Vio vdd_io 0 {vdd}
 .ic v(xdut.xcol.xb11.q)={vdd} v(xdut.xcol.xb11.qb)=0 v(xdut.xcol.xb12.q)={vdd} v(xdut.xcol.xb12.qb)=0
 .ic v(xdut.xcol.xb13.q)={vdd} v(xdut.xcol.xb13.qb)=0 v(xdut.xcol.xb14.q)={vdd} v(xdut.xcol.xb14.qb)=0
 .ic v(xdut.xcol.xb15.q)={vdd} v(xdut.xcol.xb15.qb)=0
+.ic v(xdut.xrow0.xcell1.q)={vdd} v(xdut.xrow0.xcell1.qb)=0
+.ic v(xdut.xrow0.xcell2.q)={vdd} v(xdut.xrow0.xcell2.qb)=0
+.ic v(xdut.xrow0.xcell3.q)={vdd} v(xdut.xrow0.xcell3.qb)=0
+.ic v(xdut.xrow0.xcell4.q)={vdd} v(xdut.xrow0.xcell4.qb)=0
+.ic v(xdut.xrow0.xcell5.q)={vdd} v(xdut.xrow0.xcell5.qb)=0
+.ic v(xdut.xrow0.xcell6.q)={vdd} v(xdut.xrow0.xcell6.qb)=0
+.ic v(xdut.xrow0.xcell7.q)={vdd} v(xdut.xrow0.xcell7.qb)=0
+.ic v(xdut.xrow0.xcell8.q)=0 v(xdut.xrow0.xcell8.qb)={vdd}
+.ic v(xdut.xrow0.xcell9.q)=0 v(xdut.xrow0.xcell9.qb)={vdd}
+.ic v(xdut.xrow0.xcell10.q)=0 v(xdut.xrow0.xcell10.qb)={vdd}
+.ic v(xdut.xrow0.xcell11.q)=0 v(xdut.xrow0.xcell11.qb)={vdd}
+.ic v(xdut.xrow0.xcell12.q)=0 v(xdut.xrow0.xcell12.qb)={vdd}
+.ic v(xdut.xrow0.xcell13.q)=0 v(xdut.xrow0.xcell13.qb)={vdd}
+.ic v(xdut.xrow0.xcell14.q)=0 v(xdut.xrow0.xcell14.qb)={vdd}
+.ic v(xdut.xrow0.xcell15.q)=0 v(xdut.xrow0.xcell15.qb)={vdd}
 .ic v(xdut.xcol.xsense.hold)={vdd} v(xdut.xcol.xsense.hold_b)=0
 .ic v(xdut.xregister.idle)={vdd} v(xdut.xregister.busy)=0 v(xdut.xtiming.master)=0
 
@@ -88,12 +104,14 @@ Xload_ack open_ack ack vdd_io 0 sg13g2_buf_1
 * supply before the transient, so the column's own sensing inverter is read statically with
 * the run's mismatch draw. Its gate is at 3.3 V in the sweep, so it stays linear against the
 * precharge device and the bitline follows the source. It is 3 um wide, so it can pull the
-* bitline through the trip point against the precharge at ff_hot. Its gate is at 0 V in the
-* transient, where its drain adds about 2 fF to the bitline, which lowers the low margin.
+* bitline through the trip point against the precharge at ff_hot, and split into two fingers,
+* so the bitline sees only their shared drain. Its gate is at 0 V in the transient, where that
+* drain still slows the discharging bitline: the low margin reads 19 to 29 mV under that of
+* the same column without the fixture (nominal devices, five corners).
 Vforce_gate force_gate 0 3.3
 Rforce_gate force_gate force_on 1k
 Vforce rbl_force 0 {vdd}
-XFORCE rbl force_on rbl_force 0 sg13_hv_nmos w=3u l=0.45u
+XFORCE rbl force_on rbl_force 0 sg13_hv_nmos w=3u l=0.45u ng=2
 
 * TIME GRID
 * Idle stretches run on 0.5 ns steps. These pulses put a breakpoint every 50 ps from 0.5 ns

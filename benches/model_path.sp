@@ -59,14 +59,28 @@ Crd_en rd_en 0 10.88f
 Cwr_en wr_en 0 10.88f
 
 * ROWS
-* Row 0 is selected and carries one cell, and the other 15 as their gates and the wire of one
-* extracted cell each, as in the column testbench. Row 1 has the wire of 16 extracted cells.
+* All 16 drivers, as in the column testbench. Row 0 is selected and carries one cell and the
+* 15 cells of the absent columns, which keep the bits they power up with. Row 1 has the wire
+* of 16 extracted cells.
 XWL0 dec0 rd_en wr_en rwl0 wwl0 vdd 0 wordline_driver
-Crwl0 rwl0 0 40.31f
-Cwwl0 wwl0 0 46.71f
 XWL1 dec1 rd_en wr_en rwl1 wwl1 vdd 0 wordline_driver
 Crwl1 rwl1 0 22.51f
 Cwwl1 wwl1 0 28.06f
+XWL2 rd_en wr_en vdd 0 absent_driver
+XWL3 rd_en wr_en vdd 0 absent_driver
+XWL4 rd_en wr_en vdd 0 absent_driver
+XWL5 rd_en wr_en vdd 0 absent_driver
+XWL6 rd_en wr_en vdd 0 absent_driver
+XWL7 rd_en wr_en vdd 0 absent_driver
+XWL8 rd_en wr_en vdd 0 absent_driver
+XWL9 rd_en wr_en vdd 0 absent_driver
+XWL10 rd_en wr_en vdd 0 absent_driver
+XWL11 rd_en wr_en vdd 0 absent_driver
+XWL12 rd_en wr_en vdd 0 absent_driver
+XWL13 rd_en wr_en vdd 0 absent_driver
+XWL14 rd_en wr_en vdd 0 absent_driver
+XWL15 rd_en wr_en vdd 0 absent_driver
+XROW0 wwl0 rwl0 vdd 0 absent_row
 
 * COLUMN PERIPHERY
 * The precharge and the write driver load PRE_B and WEN. The cell's bitline is not

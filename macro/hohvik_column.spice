@@ -15,9 +15,43 @@ XNF2 VDD le_b feed_n VSS sg13_lv_nmos w=0.15u l=0.13u $ as XNF2, HOLD held at VD
 XNF1 feed_n VSS VSS VSS sg13_lv_nmos w=0.15u l=0.25u $ as XNF1, off while HOLD_B is low
 .ends absent_latch
 
-* One data column beside the replica, with the control and two row paths. Row 0 is
-* the measured row. The other 15 cells of the column share the wordlines of row 1,
-* so one write sets them all.
+* ENABLE LOAD OF A DESELECTED WORDLINE DRIVER
+* The devices of wordline_driver that RD_EN and WR_EN reach. With DEC low, XPR1 and XPW1
+* hold both NAND outputs at VDD and the wordlines stay low, so those nodes are tied there.
+.subckt absent_driver RD_EN WR_EN VDD VSS
+XPR2 VDD RD_EN VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ as XPR2, READ_NAND held at VDD
+XNR1 VDD RD_EN read_mid VSS sg13_lv_nmos w=0.8u l=0.13u $ as XNR1, READ_NAND held at VDD
+XNR2 read_mid VSS VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ as XNR2, off with DEC low
+XPW2 VDD WR_EN VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ as XPW2, WRITE_NAND held at VDD
+XNW1 VDD WR_EN write_mid VSS sg13_lv_nmos w=0.8u l=0.13u $ as XNW1, WRITE_NAND held at VDD
+XNW2 write_mid VSS VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ as XNW2, off with DEC low
+.ends absent_driver
+
+* CELLS OF THE ABSENT COLUMNS IN THE MEASURED ROW
+* Whole cells, so the wordlines see their gates as the stored bits set them. Their write
+* bitlines sit at the idle high level and their read bitlines at the precharge level, so they
+* keep the bits that the testbench starts them with.
+.subckt absent_row WWL RWL VDD VSS
+XCELL1 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL2 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL3 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL4 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL5 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL6 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL7 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL8 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL9 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL10 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL11 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL12 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL13 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL14 WWL RWL VDD VDD VDD VDD VSS bitcell
+XCELL15 WWL RWL VDD VDD VDD VDD VSS bitcell
+.ends absent_row
+
+* One data column beside the replica, with the control and every wordline driver. Row 0
+* is the measured row. The other 15 cells of the column share the wordlines of row 1, so
+* one write sets them all.
 .subckt hohvik_column A0 A1 A2 A3 D Q RE WE TMARGIN ACK RBL VDD VSS
 
 * CONTROL
@@ -95,13 +129,26 @@ XLATCH13 le13 VDD VSS absent_latch
 XLATCH14 le14 VDD VSS absent_latch
 
 * ROWS
-* Row 0 carries the 15 absent cells, each as its gates (0.75 um on RWL, 1.28 fF, and
-* 0.8 um on WWL, 1.36 fF) and the wire of one extracted cell (1.41 fF on RWL, 1.75 fF
-* on WWL). The 15 cells of row 1 carry their own wire.
+* Every row has its driver, as in the macro, so RD_EN and WR_EN carry all 16 enable loads.
+* Rows 2 to 15 stay deselected. Row 0 carries the cells of the 15 absent columns and row 1
+* the 15 other cells of the column.
 XWL0 dec0 rd_en wr_en rwl0 wwl0 VDD VSS wordline_driver
-Crwl0 rwl0 VSS 40.31f
-Cwwl0 wwl0 VSS 46.71f
 XWL1 dec1 rd_en wr_en rwl1 wwl1 VDD VSS wordline_driver
+XWL2 rd_en wr_en VDD VSS absent_driver
+XWL3 rd_en wr_en VDD VSS absent_driver
+XWL4 rd_en wr_en VDD VSS absent_driver
+XWL5 rd_en wr_en VDD VSS absent_driver
+XWL6 rd_en wr_en VDD VSS absent_driver
+XWL7 rd_en wr_en VDD VSS absent_driver
+XWL8 rd_en wr_en VDD VSS absent_driver
+XWL9 rd_en wr_en VDD VSS absent_driver
+XWL10 rd_en wr_en VDD VSS absent_driver
+XWL11 rd_en wr_en VDD VSS absent_driver
+XWL12 rd_en wr_en VDD VSS absent_driver
+XWL13 rd_en wr_en VDD VSS absent_driver
+XWL14 rd_en wr_en VDD VSS absent_driver
+XWL15 rd_en wr_en VDD VSS absent_driver
+XROW0 wwl0 rwl0 VDD VSS absent_row
 
 * DATA COLUMN
 XCOL rwl0 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1 rwl1
