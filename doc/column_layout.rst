@@ -101,15 +101,15 @@ WEN    13.06          16 write drivers (1.462 each)                             
 =====  =============  =========================================================  ==============
 
 Every drawn net is heavier than its estimate, the bitlines by 1.6 to 2.3 times. The assemblies
-lost these estimates. The column testbench and the model's path testbench stand the 15 absent
-cells, precharges, latches and write drivers of a row in with their gates and one drawn block's
-wire each. The loads that remain estimates are the wires that no script draws yet: SEN, DWL_FAR,
+lost these estimates. The column testbench and the model's path testbench carry the 15 absent
+cells of the measured row whole, and stand the absent precharges, latches and write drivers in
+with their gates and one drawn block's wire each. The loads that remain estimates are the wires that no script draws yet: SEN, DWL_FAR,
 RD_EN and WR_EN across or along the array (13.06 fF and 10.88 fF), LE's series resistance and its
 return to LE_FAR (192 ohm, 13.06 fF), and the short wires from the control to the first column,
 which are not counted.
 
 The heavier read bitline lowered the low read margin at sf_cold from 351.8 to 223.2 mV
-(column testbench, nominal devices), so the replica's bitline load went from three to five
+(column testbench of that time, with two wordline drivers, nominal devices), so the replica's bitline load went from three to five
 off devices of 20 um, which brought it to 360.3 mV (design notes, "Read margin with drawn
 bitlines").
 

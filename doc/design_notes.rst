@@ -1569,3 +1569,76 @@ word latched right), the hold SNM at ff_hot (50 draws, worst 298.5 mV) and the p
 ss_cold (60 draws, worst 8.39 ns). The write testbench ran at seeds 1, 7 and 11 (above). Both
 sigma/mean figures stay under the 0.25 that puts the mean four sigma of the spread above its
 bar.
+
+Column testbench lighter than the macro on the wordline
+-------------------------------------------------------
+
+The column testbench put two wordline drivers on RD_EN and WR_EN, where the macro has 16, and
+stood the 15 absent cells of row 0 in as 40.31 fF on RWL and 46.71 fF on WWL (their gates at
+1.7 fF per um and one extracted cell's wire each). The model's path testbench carried the same
+two drivers and the same lumped row. RD_EN's wire was the macro's, but not its 14 other enable
+loads, so RD_EN and the read wordline rose early while DWL_EN and SEN, which do not see those
+loads, stayed put, and the discharging bitline had that much longer before SEN. At ff_hot,
+nominal devices, from ATD falling (``signoff sim signoff/hohvik.toml column --corner ff_hot
+--samples 0`` with the edges measured, commit 731b12e against commit a3d4dfe):
+
+==========  ==================  ==================
+Edge        Two drivers         Sixteen drivers
+==========  ==================  ==================
+RD_EN       147 ps              184 ps
+RWL0        248 ps              291 ps
+DWL_EN      115 ps              115 ps
+SEN         451 ps              451 ps
+==========  ==================  ==================
+
+The data bitline falls at about 4 V/ns there, so the low margin read 371.6 mV where the macro's
+loads give 228.2 mV. Every column row (latch, both margins, both sigma rows) and the model's
+margins ran on that testbench, so they all passed on the faster wordline.
+
+- Fix: every row has its driver. The 14 deselected drivers are their enable devices
+  (absent_driver in macro/hohvik_column.spice, six devices each, the NAND outputs tied to VDD as
+  a low DEC holds them). Against 14 whole drivers on the decoder's outputs, RD_EN and RWL0 moved
+  by under 1 ps and the low margin by under 0.5 mV at tt, ss_cold and ff_hot, and a tt run took
+  102 against 109 CPU-seconds (the two runs side by side).
+- Row 0 carries the 15 absent cells whole (extracted), with their bitlines at the idle levels,
+  7 holding 1 and 8 holding 0 as in a checkerboard word. The lumped 40.31 fF was heavier than the
+  cells: with 16 drivers and the lumped row the low margin at ff_hot was 171.7 mV, with the cells
+  218.5 mV. A word of all ones gave 217.2 mV, so the stored bits hardly move the wordline.
+- A first try stood the cells in as their wordline devices with Q and QB tied to the rails and
+  one cell's wire as a capacitor. RWL0 came 4 to 9 ps late and the low margin 7 to 18 mV low at
+  tt, ss_cold and ff_hot: those devices carry the kit's pre-layout overlap and fringe estimate
+  (pre_layout=1) on top of the extracted wire, which the extracted cell's devices leave out. The
+  whole cells were kept.
+- The trip fixture's 3 um NMOS was one finger, and its drain lowered the low margin by 28 to 41
+  mV at the five corners against the same column without the fixture (nominal devices, trip point
+  from the run with it). Split into two fingers, the bitline sees one shared drain and the cost
+  is 19 to 29 mV, below. The fixture stays a kit device, as R19 of the design review asks.
+
+Low margin with nominal devices (``signoff sim signoff/hohvik.toml column --corner C --samples
+0``; the old testbench at commit 731b12e, the new one at commit a3d4dfe, and the new one by hand
+with the fixture removed):
+
+=========  ==============  ==============  ====================
+Corner     Old testbench   New testbench   New, without fixture
+=========  ==============  ==============  ====================
+tt         424.0 mV        299.8 mV        329.1 mV
+ss_cold    370.7 mV        329.9 mV        349.2 mV
+ff_hot     371.6 mV        228.2 mV        254.0 mV
+sf_cold    351.9 mV        297.7 mV        323.0 mV
+fs_hot     324.8 mV        243.8 mV        265.7 mV
+=========  ==============  ==============  ====================
+
+Over 30 samples at each corner (``signoff sim`` of the column bench at commit a3d4dfe, CI's seed)
+every word latched right and read_margin_low held everywhere, thinnest 156.6 mV at ff_hot
+(sample 28), but the sigma/mean of the low margin's excess over 150 mV was 0.390 at ff_hot,
+0.312 at fs_hot and 0.289 at sf_cold, against the row's 0.25 (0.218 at tt, 0.198 at ss_cold).
+So the low margin is 2.6 to 3.5 sigma above 150 mV at those three corners, not four, and
+read_margin_low_sigma is pending there. At ff, 0.9 V and 125 C, inside the specification's
+ranges but run by no row, one sample of 30 misses 150 mV (132.6 mV, mean 206.4 mV, sigma 29.6
+mV; the same command with ``--at vdd=0.9``), and the fixture accounts for 21.2 mV of the nominal
+margin there. With TMARGIN high a nominal discharging bitline is still 180.5 mV above the trip
+point at SEN at tt and 102.2 mV at ss_cold (model bench, same commit), where the old testbench
+gave 3.9 and 6.2 mV below it. No circuit was changed here.
+
+The mended testbench costs more. Sixteen drivers and whole cells took a tt run from 87 to 102
+CPU-seconds of ``signoff sim`` (block extraction included, three runs side by side).

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by readers who had only the specification and the plan.
 A second reading of the plan added four cases (S1 to S4). The first transistor cut was then
 reviewed as a whole circuit (R11 to R23), the revised timing plan once more (R24 to R28), the signed-off
-specification (R29 to R35), and the replica and cost plan that followed (R36 to R40). The table keeps each failing case,
+specification (R29 to R35), and the replica and cost plan that followed (R36 to R40), and a check of the column testbench
+against the macro (C1). The table keeps each failing case,
 its severity, the fix as built, and the test or run that covers it. Where a part is not built
 yet, the row says which later part will cover it, and signoff/pending lists that part.
 
@@ -207,8 +208,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
    * - R23
      - The wordline load per absent cell was 1.0 fF instead of 1.36 fF.
      - minor
-     - The column assembly carries 1.36 fF per absent cell on the write wordline and 1.28 fF on
-       the read wordline, and the gates of the absent columns on PRE_B, WEN and LE.
+     - Row 0 of the column assembly carries the 15 absent cells whole, and the gates of the
+       absent columns on PRE_B, WEN and LE.
      - read-margin and latch rows (column bench).
    * - R24
      - On a write LE stays low, so a reset from LE_FAR alone never ends a write.
@@ -365,3 +366,8 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        high-margin read is started by an address change with RE high, so every mismatch draw
        judges such a read. A nominal array writes and reads with TMARGIN high (R38).
      - powerup row, read_margin_high and the latch row.
+   * - C1
+     - The column testbench drove RD_EN with 2 of 16 wordline drivers, so its low margins read high.
+     - serious
+     - All 16 drivers' enable loads and row 0's cells whole (design notes).
+     - read-margin rows; read_margin_low_sigma pending.

@@ -37,8 +37,8 @@ With TMARGIN high, :math:`T_\mathrm{REPLICA\_TMARGIN}` takes the place of
      - benches/model_detect.sp
    * - T_WORDLINE_NS
      - ATD falling, DWL_EN rising
-     - benches/model_path.sp: enable register, timing control, decoder, two wordline drivers
-       with the column testbench's row loads, the extracted replica
+     - benches/model_path.sp: enable register, timing control, decoder, the wordline drivers
+       with the column testbench's enable and row loads, the extracted replica
    * - T_REPLICA_NS, T_REPLICA_TMARGIN_NS
      - DWL_EN rising, SEN rising
      - benches/model_path.sp, SEN loaded by the timing control and its wire
