@@ -10,10 +10,11 @@ macro has no clock, and ACK toggles once at the end of every read and write. It 
 
 Figures from transistor simulation come from the capacitance extraction of the drawn blocks
 (bit cell, precharge, sense latch, write driver and replica column) and the schematics of the
-others, and name the run that made them. The tables below are from CI run K (``bash .ci/run`` in
-a fresh clone with an empty HOME, commit 9aff83f, 2026-12-23). signoff/hohvik.toml ended
-SIGNOFF OPEN there, with every row met and the planted bit-cell fault open, since its schematic
-patch no longer reaches the drawn cell (signoff/pending). Model figures come from the real-number model (doc/model.rst) with its parameters
+others, and name the run that made them. The tables below are from CI run M (``bash .ci/run`` in
+a fresh clone with an empty HOME, commit dd3b1f1, 2026-12-24). signoff/hohvik.toml ended
+SIGNOFF OPEN there. Every locked row is met, read_margin_low_sigma is missed at ff_hot, fs_hot
+and sf_cold, and the planted bit-cell fault is open, since its schematic patch no longer
+reaches the drawn cell (signoff/pending). Model figures come from the real-number model (doc/model.rst) with its parameters
 from block simulations at the same corner.
 
 Ports
@@ -91,12 +92,12 @@ data patterns, from the macro testbench (``macro``) with kit drivers on every in
 .. csv-table::
    :header: "Corner", "Read access", "Start to ACK", "Cycle used (start to start)", "Source"
 
-   "tt", "1.616 ns", "3.936 ns", "8 ns", "CI run K, macro"
-   "ss_cold", "5.013 ns", "11.466 ns", "18 ns", "CI run K, macro"
-   "ff_hot", "1.266 ns", "3.116 ns", "6 ns", "CI run K, macro"
-   "sf_cold", "3.548 ns", "8.302 ns", "18 ns", "CI run K, macro"
-   "fs_hot", "3.137 ns", "7.644 ns", "18 ns", "CI run K, macro"
-   "tt, 0.9 V", "3.297 ns", "7.909 ns", "18 ns", "CI run K, macro (stretch row)"
+   "tt", "1.616 ns", "3.936 ns", "8 ns", "CI run M, macro"
+   "ss_cold", "5.013 ns", "11.466 ns", "18 ns", "CI run M, macro"
+   "ff_hot", "1.266 ns", "3.116 ns", "6 ns", "CI run M, macro"
+   "sf_cold", "3.548 ns", "8.302 ns", "18 ns", "CI run M, macro"
+   "fs_hot", "3.137 ns", "7.644 ns", "18 ns", "CI run M, macro"
+   "tt, 0.9 V", "3.297 ns", "7.909 ns", "18 ns", "CI run M, macro (stretch row)"
 
 The specification's limit is 8 ns at 0.9 V, slow and cold. The cycle at each supply is 1 ns of
 setup and hold around WE plus 1.25 times the longest start to ACK at the slowest corner of that
@@ -109,8 +110,8 @@ testbench before the LE pulse was added. ACK is now earlier than those figures.
    "Setup of A and D before WE rises", "0.5 ns", "applied by the macro and column testbenches, which meet every row with it; not characterised for a minimum"
    "Hold of A and D after WE falls", "0.5 ns", "as applied, as above"
    "Address skew absorbed by a read", "0.28 ns", "transition pulse at ff_hot, benches/address_pulse.sp on the circuits of CI run H, nominal devices, schematic; no row runs it in CI, and the drawn blocks, which do not load the detector or the decoder, were not put in it. The skew read of make sweeps at 0.25 ns read the final word (schematic column)"
-   "Power-on release", "0.60 to 0.76 V", "powerup testbench, 10 us ramp, every corner and 30 samples, CI run K, control path schematic with the extracted replica"
-   "Control path idle after 90% of the supply", "8.33 ns", "powerup testbench, worst of 300 runs (40 ns and 10 us ramps), CI run K, as above"
+   "Power-on release", "0.60 to 0.76 V", "powerup testbench, 10 us ramp, every corner and 30 samples, CI run M, control path schematic with the extracted replica"
+   "Control path idle after 90% of the supply", "8.33 ns", "powerup testbench, worst of 300 runs (40 ns and 10 us ramps), CI run M, as above"
 
 Margins and power
 -----------------
@@ -118,31 +119,36 @@ Margins and power
 .. csv-table::
    :header: "Figure", "Limit", "Worst", "Where and source"
 
-   "Read margin, discharging bitline", "150 mV", "255.7 mV", "sf_cold sample 7, column testbench, 30 samples at each corner, CI run K, drawn blocks"
-   "Read margin, high bitline", "150 mV", "440.5 mV", "fs_hot sample 5, column testbench, as above"
-   "Hold SNM at 0.9 V", "150 mV", "297.2 mV", "ff_hot vdd=0.9 sample 29, snm testbench, 50 samples at each corner, CI run K, schematic storage halves (a DC figure)"
-   "Write margin at 0.9 V", "100 mV", "211.6 mV", "sf_cold vdd=0.9 sample 24, write testbench, 50 samples at each corner, CI run K, extracted bit cell"
-   "Standby current", "0.5 uA", "0.089 uA", "tt, macro testbench, CI run K, drawn blocks"
-   "Standby current, hot (stretch row)", "15 uA", "9.88 uA", "ff_hot, macro testbench, CI run K, drawn blocks"
-   "Access energy", "2.5 pJ", "2.087 pJ", "tt, energy testbench, every word and ACK checked, CI run K, drawn blocks"
+   "Read margin, discharging bitline", "150 mV", "156.6 mV", "ff_hot sample 28, column testbench, 30 samples at each corner, CI run M, drawn blocks"
+   "Read margin, high bitline", "150 mV", "444.5 mV", "fs_hot sample 20, column testbench, as above"
+   "Hold SNM at 0.9 V", "150 mV", "297.2 mV", "ff_hot vdd=0.9 sample 29, snm testbench, 50 samples at each corner, CI run M, schematic storage halves (a DC figure)"
+   "Write margin at 0.9 V", "100 mV", "211.6 mV", "sf_cold vdd=0.9 sample 24, write testbench, 50 samples at each corner, CI run M, extracted bit cell"
+   "Standby current", "0.5 uA", "0.089 uA", "tt, macro testbench, CI run M, drawn blocks"
+   "Standby current, hot (stretch row)", "15 uA", "9.88 uA", "ff_hot, macro testbench, CI run M, drawn blocks"
+   "Access energy", "2.5 pJ", "2.087 pJ", "tt, energy testbench, every word and ACK checked, CI run M, drawn blocks"
 
-The low margin is designed to four sigma of its spread above 150 mV. Over the 30 samples of each
-corner in CI run K (column testbench, drawn blocks):
+The read_margin_low_sigma row asks for the low margin's mean to stand four sigma of its spread
+above 150 mV. Over the 30 samples of each corner in CI run M (column testbench, drawn blocks) it
+does at tt and ss_cold, and not at ff_hot, fs_hot and sf_cold, where the row is missed
+(signoff/pending). The testbench's trip fixture lowers the low margin by 19 to 29 mV against
+the same column without it (nominal devices, doc/design_notes.rst). At ff, 0.9 V and 125 C,
+which no row runs, one of 30 samples reads 132.6 mV, under the 150 mV limit (mean 206.4 mV,
+sigma 29.6 mV, ``signoff sim`` of the column bench at commit a3d4dfe).
 
 .. csv-table::
-   :header: "Corner", "Low margin, mean", "Sigma", "Worst", "Far latch slack, mean", "Sigma", "Thinnest"
+   :header: "Corner", "Low margin, mean", "Sigma", "Worst", "(Mean - 150 mV)/sigma", "Far latch slack, mean", "Sigma", "Thinnest"
 
-   "tt", "416.5 mV", "34.2 mV", "354.4 mV", "36.0 ps", "4.3 ps", "27.9 ps"
-   "ss_cold", "360.9 mV", "25.8 mV", "294.7 mV", "130.2 ps", "20.0 ps", "92.7 ps"
-   "ff_hot", "368.2 mV", "34.8 mV", "319.0 mV", "24.8 ps", "3.3 ps", "17.8 ps"
-   "sf_cold", "338.9 mV", "37.9 mV", "255.7 mV", "114.1 ps", "15.1 ps", "86.1 ps"
-   "fs_hot", "319.1 mV", "28.1 mV", "261.9 mV", "77.5 ps", "10.1 ps", "56.8 ps"
+   "tt", "298.0 mV", "32.3 mV", "216.0 mV", "4.6", "36.3 ps", "3.7 ps", "27.9 ps"
+   "ss_cold", "329.2 mV", "35.4 mV", "247.6 mV", "5.1", "132.4 ps", "16.2 ps", "87.8 ps"
+   "ff_hot", "228.9 mV", "30.8 mV", "156.6 mV", "2.6", "24.9 ps", "2.8 ps", "19.7 ps"
+   "sf_cold", "298.8 mV", "43.1 mV", "203.2 mV", "3.5", "115.7 ps", "12.3 ps", "80.4 ps"
+   "fs_hot", "245.2 mV", "29.7 mV", "170.9 mV", "3.2", "78.6 ps", "8.2 ps", "57.4 ps"
 
 Model
 -----
 
 The model testbench (``model``) measures each stage on its block at the corner, writes the
-parameters, and runs one write and one read in Icarus and on the column testbench (CI run K,
+parameters, and runs one write and one read in Icarus and on the column testbench (CI run M,
 drawn blocks). Its reads start on RE, so its access is shorter than the
 macro's, whose reads start on an address change. The stages, margins and standby are from the
 block runs (the drawn blocks extracted), and the rows marked model from the model in Icarus.
@@ -150,27 +156,32 @@ block runs (the drawn blocks extracted), and the rows marked model from the mode
 .. csv-table::
    :header: "Figure", "tt", "ss_cold", "Unit"
 
-   "Read access, model", "1.621", "4.860", "ns"
-   "Read access, transistors (column testbench)", "1.613", "5.118", "ns"
-   "Model against transistors (model_agreement, at most 15 %)", "0.47", "5.04", "%"
-   "Read access with TMARGIN high, model", "1.479", "4.221", "ns"
+   "Read access, model", "1.623", "4.860", "ns"
+   "Read access, transistors (column testbench)", "1.614", "5.117", "ns"
+   "Model against transistors (model_agreement, at most 15 %)", "0.58", "5.03", "%"
+   "Read access with TMARGIN high, model", "1.481", "4.221", "ns"
    "T_DETECT, start edge to ATD", "0.147", "0.473", "ns"
    "T_PULSE, transition pulse", "0.469", "0.968", "ns"
-   "T_WORDLINE, pulse end to DWL_EN", "0.160", "0.478", "ns"
-   "T_REPLICA, DWL_EN to SEN", "0.502", "1.935", "ns"
-   "T_REPLICA with TMARGIN high", "0.360", "1.296", "ns"
+   "T_WORDLINE, pulse end to DWL_EN", "0.164", "0.478", "ns"
+   "Pulse end to RWL (off the timed path)", "0.404", "1.183", "ns"
+   "T_REPLICA, DWL_EN to SEN", "0.499", "1.935", "ns"
+   "T_REPLICA with TMARGIN high", "0.357", "1.296", "ns"
    "T_LATCH, SEN to LE at the far latch", "0.116", "0.323", "ns"
    "T_OUTPUT, LE to Q", "0.227", "0.683", "ns"
-   "T_READ_ACK, read start to ACK (block testbenches)", "4.020", "11.441", "ns"
-   "T_WRITE_ACK, write start to ACK (block testbenches)", "3.618", "10.341", "ns"
-   "Read start to ACK, transistors (column testbench)", "3.997", "11.730", "ns"
-   "Write start to ACK, transistors (column testbench)", "3.730", "11.103", "ns"
-   "Low margin, nominal devices", "424.0", "370.7", "mV"
-   "Low margin with TMARGIN high, nominal devices", "3.9", "6.2", "mV"
-   "High margin, nominal devices", "554.3", "510.4", "mV"
+   "T_READ_ACK, read start to ACK (block testbenches)", "4.027", "11.441", "ns"
+   "T_WRITE_ACK, write start to ACK (block testbenches)", "3.621", "10.341", "ns"
+   "Read start to ACK, transistors (column testbench)", "4.000", "11.732", "ns"
+   "Write start to ACK, transistors (column testbench)", "3.732", "11.111", "ns"
+   "Low margin, nominal devices", "299.8", "329.9", "mV"
+   "Low margin with TMARGIN high, nominal devices", "-180.5", "-102.2", "mV"
+   "High margin, nominal devices", "554.9", "510.9", "mV"
    "Hold SNM at 0.9 V, nominal devices", "382.2", "414.1", "mV"
    "Write margin at 0.9 V, nominal devices", "320.1", "251.3", "mV"
    "Standby, sum of the blocks", "0.076", "0.023", "uA"
+
+With TMARGIN high a nominal discharging bitline is still above the trip point when SEN rises
+(the negative margins above), and the word is read right only because the latch stays open
+until LE falls. The TMARGIN screen has not been rerun on the drawn column (signoff/pending).
 
 Area
 ----
@@ -188,7 +199,7 @@ Curves
 ------
 
 The plots are drawn by ``python3 -m hohvik.plots`` (``make plots``) from the run folders of
-CI run K, and the layout pictures by ``layout/picture.py`` (``make picture``). The butterfly
+CI run M, and the layout pictures by ``layout/picture.py`` (``make picture``). The butterfly
 plot's figures did not change from CI run I, since the SNM testbench uses the schematic storage
 halves.
 

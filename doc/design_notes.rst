@@ -1598,8 +1598,8 @@ margins ran on that testbench, so they all passed on the faster wordline.
 - Fix: every row has its driver. The 14 deselected drivers are their enable devices
   (absent_driver in macro/hohvik_column.spice, six devices each, the NAND outputs tied to VDD as
   a low DEC holds them). Against 14 whole drivers on the decoder's outputs, RD_EN and RWL0 moved
-  by under 1 ps and the low margin by under 0.5 mV at tt, ss_cold and ff_hot, and a tt run took
-  102 against 109 CPU-seconds (the two runs side by side).
+  by under 1 ps and the low margin by under 0.5 mV at tt, ss_cold and ff_hot, with 84 devices
+  in place of 168.
 - Row 0 carries the 15 absent cells whole (extracted), with their bitlines at the idle levels,
   7 holding 1 and 8 holding 0 as in a checkerboard word. The lumped 40.31 fF was heavier than the
   cells: with 16 drivers and the lumped row the low margin at ff_hot was 171.7 mV, with the cells
@@ -1640,5 +1640,6 @@ margin there. With TMARGIN high a nominal discharging bitline is still 180.5 mV 
 point at SEN at tt and 102.2 mV at ss_cold (model bench, same commit), where the old testbench
 gave 3.9 and 6.2 mV below it. No circuit was changed here.
 
-The mended testbench costs more. Sixteen drivers and whole cells took a tt run from 87 to 102
-CPU-seconds of ``signoff sim`` (block extraction included, three runs side by side).
+CI run M (commit dd3b1f1) gave the same figures at every corner. The mended testbench costs
+more: 1,121 devices against 887, and a tt run took 89 against 76 s from deck to last log line
+(``signoff sim`` of the column bench at commits a3d4dfe and 731b12e side by side), 17% more.
