@@ -1640,6 +1640,9 @@ margin there. With TMARGIN high a nominal discharging bitline is still 180.5 mV 
 point at SEN at tt and 102.2 mV at ss_cold (model bench, same commit), where the old testbench
 gave 3.9 and 6.2 mV below it. No circuit was changed here.
 
-CI run M (commit dd3b1f1) gave the same figures at every corner. The mended testbench costs
+CI run M (commit dd3b1f1) gave the same figures at every corner. With seed 5 at ff_hot
+(``--seed 5``, commit 3ec127d) all 30 draws finished and latched right, the worst low margin
+was 178.3 mV, the mean 227.7 mV and the sigma 31.9 mV (sigma/mean of the excess 0.410), and the
+far latch's slack had sigma/mean 0.145. The mended testbench costs
 more: 1,121 devices against 887, and a tt run took 89 against 76 s from deck to last log line
 (``signoff sim`` of the column bench at commits a3d4dfe and 731b12e side by side), 17% more.
