@@ -23,8 +23,9 @@ yet, the row says which later part will cover it, and signoff/pending lists that
        50 mV allowance fails near 2.5 sigma.
      - serious
      - Read stack 0.6 um wide (14 mV threshold sigma) and four replica stacks averaged. The
-       replica's load is set on its extracted layout for about 330 mV of nominal low margin at
-       sf_cold and ss_cold, 150 mV plus four sigma of the measured spread (see R12).
+       replica's load was set for about 330 mV of nominal low margin at sf_cold and ss_cold on
+       the two-driver column bench. With all 16 drivers' loads it is 297.7 and 329.9 mV, under
+       four sigma at sf_cold, ff_hot and fs_hot (C1, pending).
      - read_margin_low and read_margin_high at five corners with 30 samples (column bench).
        In the 300-sample run at ss_cold of ``make sweeps`` the worst low margin of the 298 draws
        that finished is 248 mV (doc/sweeps.rst).
@@ -182,8 +183,9 @@ yet, the row says which later part will cover it, and signoff/pending lists that
    * - R19
      - The trip point was found through an ideal switch on the read bitline.
      - minor
-     - A kit 3.3 V NMOS, its gate driven to 3.3 V, joins the bitline to a falling and rising
-       ramp after the reads, and the mean of the two crossings is the trip point.
+     - A kit 3.3 V NMOS (3 um in two fingers) joins the bitline to the forcing source of the DC
+       sweep (R33), gate at 3.3 V there and at 0 V in the reads, where its drain lowers the low
+       margin by 19 to 29 mV.
      - read-margin rows (column bench).
    * - R20
      - The write bench swept only the Q side.
